@@ -1,0 +1,347 @@
+# ==============================================================================
+# figures.py   prints each testbench's figures from its run folder
+# ==============================================================================
+"""python3 benches/figures.py BENCH   (run in the project root; reads $SIGNOFF_DIR)"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import (MeasureError, average, clock_edges, column, crossings, first_settled_cycle,  # noqa: E402
+                     gain_error_pct, overshoot_pct, phase_margin, read_columns, settling_time,
+                     unity_crossing, value_at)
+
+SETTLE_BAND   = 1e-3     # 0.1 % of the output step
+SAMPLE_MARGIN = 10e-9    # read the output this long before the phase ends
+IDEAL_GAIN    = 0.5      # Cs / Ci
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def check_log(folder):
+    """A d_cosim that failed to load leaves ngspice running with its outputs stuck low."""
+    log = folder / "run.log"
+    if log.is_file() and "failed to load" in log.read_text(errors="replace"):
+        raise MeasureError("a d_cosim library failed to load")
+
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+
+def read_margins(path):
+    """[(device, Vds - Vdsat)] from lines 'device vds vdsat'."""
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    found = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            device, vds, vdsat = words[0], float(words[1]), float(words[2])
+        except (IndexError, ValueError):
+            raise MeasureError(f"{path}:{number} is not 'device vds vdsat'") from None
+        found.append((device, abs(vds) - abs(vdsat)))
+    if not found:
+        raise MeasureError(f"{path} names no device")
+    return found
+
+
+def smallest_margin(margins):
+    return min(margins, key=lambda pair: pair[1])
+
+
+# ------------------------------------------------------------------------------
+# Frequency-domain benches
+# ------------------------------------------------------------------------------
+
+def corner_frequency(frequencies, gain_db, drop=3.0):
+    """First frequency at which a response has fallen by drop dB below its low-frequency value."""
+    level = gain_db[0] - drop
+    for index in range(1, len(frequencies)):
+        if gain_db[index - 1] > level >= gain_db[index]:
+            share = (gain_db[index - 1] - level) / (gain_db[index - 1] - gain_db[index])
+            low, high = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
+            return 10 ** (low + share * (high - low))
+    raise MeasureError(f"the response never falls by {drop} dB")
+
+
+def open_loop(folder):
+    device, margin = smallest_margin(read_margins(folder / "margins.txt"))
+    table = read_columns(folder / "ac.txt")
+    frequency = column(table, "frequency")
+    gain, phase = column(table, "gain_mag"), column(table, "gain_phase")
+    unity, at_unity = unity_crossing(frequency, gain, phase)
+    report("gain_db", gain[0])
+    report("pm_deg", phase_margin(at_unity, phase[0]))
+    report("ugb_mhz", unity / 1e6)
+    report("mirror_pole_mhz", corner_frequency(frequency, column(table, "mirror_mag")) / 1e6)
+    report("vds_margin_mv", margin * 1e3)
+    print(f"smallest margin in {device}")
+
+
+def common_mode(folder):
+    table = read_columns(folder / "cm_ac.txt")
+    frequency = column(table, "frequency")
+    for loop in ("1", "2"):
+        gain, phase = column(table, f"loop{loop}_mag"), column(table, f"loop{loop}_phase")
+        unity, at_unity = unity_crossing(frequency, gain, phase)
+        report(f"pm{loop}_deg", phase_margin(at_unity, phase[0]))
+        report(f"ugb{loop}_mhz", unity / 1e6)
+    step = read_columns(folder / "cm_step.txt")
+    times, level = column(step, "time"), column(step, "out_cm")
+    start, stop = step_window(step)
+    report("cm_overshoot_pct", overshoot_pct(times, level, start, stop))
+
+
+def step_window(table):
+    """The window from a step column's rise to the end of the run."""
+    times, stepped = column(table, "time"), column(table, "cm_step")
+    rises = crossings(times, stepped, (max(stepped) + min(stepped)) / 2, True)
+    if len(rises) != 1:
+        raise MeasureError(f"the step column rises {len(rises)} times, not once")
+    return rises[0], times[-1]
+
+
+def spot_noise(frequencies, density, at):
+    """Noise density at one frequency, interpolated in log-log."""
+    for index in range(1, len(frequencies)):
+        if frequencies[index - 1] <= at <= frequencies[index]:
+            low, high = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
+            share = (math.log10(at) - low) / (high - low)
+            if density[index - 1] <= 0 or density[index] <= 0:
+                raise MeasureError("a noise density is not positive")
+            value = math.log10(density[index - 1]) + share * (math.log10(density[index]) - math.log10(density[index - 1]))
+            return 10 ** value
+    raise MeasureError(f"{at:g} Hz lies outside the noise sweep")
+
+
+def noise(folder):
+    table = read_columns(folder / "noise.txt")
+    # The source drives half the differential input on each side, so the
+    # differential input noise is twice the density referred to it.
+    density = [2 * value for value in column(table, "input_noise")]
+    report("vn_nv", spot_noise(column(table, "frequency"), density, 100e3) * 1e9)
+
+
+# ------------------------------------------------------------------------------
+# Whole-circuit benches
+# ------------------------------------------------------------------------------
+
+def phases(table):
+    """[(start, end)] of every complete phi2 (clk low), with the output read before its end."""
+    rising, falling = clock_edges(table)
+    windows = []
+    for start in falling:
+        later = [edge for edge in rising if edge > start]
+        if later:
+            windows.append((start, later[0]))
+    if not windows:
+        raise MeasureError("no complete phi2 in the run")
+    return windows
+
+
+def require_ready(table, start, stop):
+    times, ready = column(table, "time"), column(table, "ready")
+    level = max(column(table, "clk")) / 2
+    for when in (start, stop):
+        if value_at(times, ready, when) < level:
+            raise MeasureError(f"ready is low at {when * 1e6:.3f} us, inside a measured cycle")
+
+
+def cycle_steps(table, windows):
+    """(input sampled at each phi2's start, output step over that phi2)."""
+    times, out, given = column(table, "time"), column(table, "out_diff"), column(table, "in_diff")
+    found = []
+    for start, stop in windows:
+        found.append((value_at(times, given, start - 2e-9),
+                      value_at(times, out, stop - SAMPLE_MARGIN) - value_at(times, out, start - SAMPLE_MARGIN)))
+    return found
+
+
+def measured_windows(table, first_us):
+    windows = [window for window in phases(table) if window[0] >= first_us * 1e-6]
+    if not windows:
+        raise MeasureError(f"no phi2 after {first_us} us")
+    require_ready(table, windows[0][0], windows[-1][1])
+    return windows
+
+
+def integrate(folder):
+    check_log(folder)
+    table = read_columns(folder / "integrate.txt")
+    pairs = cycle_steps(table, measured_windows(table, first_measured(table)))
+    pairs = [pair for pair in pairs if abs(pair[0]) > 1e-3]
+    if len(pairs) < 6:
+        raise MeasureError(f"only {len(pairs)} cycles carry an input")
+    report("gain_error_pct", gain_error_pct([x for x, _ in pairs], [y for _, y in pairs], IDEAL_GAIN))
+
+
+def first_measured(table):
+    """The first phi2 in which the input is not zero, in us."""
+    times, given = column(table, "time"), column(table, "in_diff")
+    for start, _ in phases(table):
+        if abs(value_at(times, given, start - 2e-9)) > 1e-3:
+            return start * 1e6
+    raise MeasureError("the input never leaves zero")
+
+
+def settle(folder):
+    check_log(folder)
+    table = read_columns(folder / "settle.txt")
+    times, out = column(table, "time"), column(table, "out_diff")
+    windows = measured_windows(table, first_measured(table))
+    found = 0
+    for (start, stop), (given, step) in zip(windows, cycle_steps(table, windows)):
+        if abs(given) < 0.5:
+            continue
+        found += 1
+        end = stop - SAMPLE_MARGIN
+        report("settle_ns", settling_time(times, out, start, end, SETTLE_BAND * abs(step)) * 1e9)
+    if not found:
+        raise MeasureError("no cycle carries the 0.8 V step")
+
+
+def wake(folder):
+    """Enable, or a change of fast, to the first settled sample, in cycles of the new mode.
+
+    The deck writes an event column for each case, which steps at the case's
+    start, and bound columns, which end a case without starting one. Its input
+    alternates in sign, so each case's later steps are its own reference.
+    """
+    check_log(folder)
+    table = read_columns(folder / "wake.txt")
+    times = column(table, "time")
+    marks = {}
+    for name in table:
+        if name.startswith(("event", "bound")):
+            rises = crossings(times, column(table, name), 0.5, True)
+            if len(rises) != 1:
+                raise MeasureError(f"{name} rises {len(rises)} times, not once")
+            marks[name] = rises[0]
+    events = sorted((when, name) for name, when in marks.items() if name.startswith("event"))
+    if not events:
+        raise MeasureError("the deck wrote no event column")
+    windows = phases(table)
+    steps = cycle_steps(table, windows)
+    for begin, name in events:
+        end = min([when for when in marks.values() if when > begin] + [times[-1]])
+        chosen = [step for window, step in zip(windows, steps) if begin < window[1] <= end]
+        ends = [window[1] for window in windows if begin < window[1] <= end]
+        if len(chosen) < 7:
+            raise MeasureError(f"{name} is followed by only {len(chosen)} cycles")
+        period = ends[-1] - ends[-2]
+        reference = reference_steps(chosen)
+        first = first_settled_cycle([step for _, step in chosen], reference, SETTLE_BAND * max(map(abs, reference)))
+        report("wake_cycles", (ends[first] - begin) / period)
+
+
+def reference_steps(steps):
+    """Each cycle's expected step: the input times the mean gain of the last four cycles."""
+    tail = [(given, step) for given, step in steps[-4:]]
+    if any(abs(given) < 1e-3 for given, _ in tail):
+        raise MeasureError("the last cycles carry no input")
+    gain = sum(step / given for given, step in tail) / len(tail)
+    return [gain * given for given, _ in steps]
+
+
+def supply_power(folder):
+    check_log(folder)
+    table = read_columns(folder / "power.txt")
+    times, current, supply = column(table, "time"), column(table, "idd"), column(table, "vdd")
+    rising, _ = clock_edges(table)
+    rising = [edge for edge in rising if edge > times[-1] - 4.5 * (rising[-1] - rising[-2])]
+    if len(rising) < 5:
+        raise MeasureError("fewer than four whole cycles at the end of the run")
+    start, stop = rising[0], rising[4]
+    require_ready(table, start, stop)
+    power = average(times, [i * v for i, v in zip(current, supply)], start, stop)
+    report("power_mw", power * 1e3)
+
+
+def powerdown(folder):
+    check_log(folder)
+    table = read_columns(folder / "powerdown.txt")
+    times, enable = column(table, "time"), column(table, "en")
+    falls = crossings(times, enable, max(enable) / 2, False)
+    if len(falls) != 1:
+        raise MeasureError(f"en falls {len(falls)} times, not once")
+    start = falls[0] + 10e-6
+    if times[-1] < start + 1e-6:
+        raise MeasureError("the run ends less than 11 us after en falls")
+    report("idd_ua", average(times, column(table, "idd"), start, times[-1]) * 1e6)
+    report("iref_v", value_at(times, column(table, "iref"), times[-1]))
+
+
+def startup(folder):
+    """Time for each probe current to stay within 5 % of its final value, from each case's event."""
+    table = read_columns(folder / "startup.txt")
+    times = column(table, "time")
+    cases = sorted({name.split("_")[0] for name in table if name.startswith("case")})
+    if not cases:
+        raise MeasureError("the deck wrote no case column")
+    for case in cases:
+        event = column(table, f"{case}_event")
+        begins = crossings(times, event, 0.5, True)
+        if len(begins) != 1:
+            raise MeasureError(f"{case}_event rises {len(begins)} times, not once")
+        worst = 0.0
+        probes = [name for name in table if name.startswith(f"{case}_probe")]
+        if not probes:
+            raise MeasureError(f"{case} has no probe column")
+        for name in probes:
+            values = column(table, name)
+            final = values[-1]
+            if abs(final) < 1e-7:
+                raise MeasureError(f"{name} ends near zero, so the bias never started")
+            worst = max(worst, settling_time(times, values, begins[0], times[-1], 0.05 * abs(final)))
+        report("start_us", worst * 1e6)
+    report("ready_early_us", ready_before_bias(table, "case3") * 1e6)
+
+
+def ready_before_bias(table, case):
+    """How long ready is high while a probe current of the case is under 95 % of its final value."""
+    times, ready, supply = column(table, "time"), column(table, "ready"), column(table, "ready_supply")
+    probes = [column(table, name) for name in table if name.startswith(f"{case}_probe")]
+    if not probes:
+        raise MeasureError(f"{case} has no probe column")
+    early = 0.0
+    for index in range(1, len(times)):
+        high = ready[index] > supply[index] / 2 and supply[index] > 0.5
+        low = any(abs(probe[index]) < 0.95 * abs(probe[-1]) for probe in probes)
+        if high and low:
+            early += times[index] - times[index - 1]
+    return early
+
+
+COMMANDS = {
+    "ac": open_loop,
+    "cm": common_mode,
+    "noise": noise,
+    "integrate": integrate,
+    "settle": settle,
+    "wake": wake,
+    "power": supply_power,
+    "powerdown": powerdown,
+    "startup": startup,
+}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in COMMANDS:
+        raise MeasureError(f"usage: figures.py {'|'.join(COMMANDS)}")
+    COMMANDS[argv[0]](Path(os.environ.get("SIGNOFF_DIR", ".")))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"figures: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,174 @@
+# ==============================================================================
+# measure.py   figures from the testbenches' waveform files
+# ==============================================================================
+"""Every function raises MeasureError when its input cannot give a figure."""
+
+import math
+from pathlib import Path
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform files
+# ------------------------------------------------------------------------------
+
+def read_columns(path):
+    """{name: [values]} of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds fewer than two rows")
+    names, rows = lines[0], lines[1:]
+    table = {name: [] for name in names}
+    for number, row in enumerate(rows, 2):
+        if len(row) != len(names):
+            raise MeasureError(f"{path}:{number} has {len(row)} columns, the header {len(names)}")
+        try:
+            values = [float(word) for word in row]
+        except ValueError:
+            raise MeasureError(f"{path}:{number} holds a word that is not a number") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number} holds a value that is not finite")
+        for name, value in zip(names, values):
+            table[name].append(value)
+    scale = table[names[0]]
+    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
+        raise MeasureError(f"{path}: the scale {names[0]} does not rise")
+    return table
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"no column {name}; there are {', '.join(table)}")
+    return table[name]
+
+
+# ------------------------------------------------------------------------------
+# Basic operations on sampled waveforms
+# ------------------------------------------------------------------------------
+
+def value_at(times, values, when):
+    """Linear interpolation of a waveform at one time."""
+    if not times[0] <= when <= times[-1]:
+        raise MeasureError(f"{when:.4g} s lies outside the run ({times[0]:.4g} to {times[-1]:.4g} s)")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    share = (when - times[low]) / span if span else 0.0
+    return values[low] + share * (values[high] - values[low])
+
+
+def crossings(times, values, level, rising):
+    """Times at which a waveform crosses a level in one direction, interpolated."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            share = before / (before - after)
+            found.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    return found
+
+
+def average(times, values, start, stop):
+    """Time average over a window, by the trapezoid rule with the window's ends interpolated."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s is not inside the run")
+    points = [(start, value_at(times, values, start))]
+    points += [(time, value) for time, value in zip(times, values) if start < time < stop]
+    points.append((stop, value_at(times, values, stop)))
+    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def settling_time(times, values, start, stop, band):
+    """Time from start until the waveform last leaves +-band around its value at stop."""
+    final = value_at(times, values, stop)
+    last_out = start
+    inside = [(time, value) for time, value in zip(times, values) if start <= time <= stop]
+    for (t1, v1), (t2, v2) in zip(inside, inside[1:]):
+        if abs(v1 - final) > band and abs(v2 - final) <= band:
+            edge = final + math.copysign(band, v1 - final)
+            last_out = t1 + (edge - v1) / (v2 - v1) * (t2 - t1)
+        elif abs(v2 - final) > band:
+            last_out = t2
+    if last_out >= stop:
+        raise MeasureError("the waveform never settled inside the window")
+    return last_out - start
+
+
+def clock_edges(table, name="clk", threshold=None):
+    """(rising, falling) edge times of a clock column, at half its swing unless a threshold is given."""
+    times, values = column(table, "time"), column(table, name)
+    level = threshold if threshold is not None else (max(values) + min(values)) / 2
+    if max(values) - min(values) < 0.5:
+        raise MeasureError(f"{name} does not toggle")
+    return crossings(times, values, level, True), crossings(times, values, level, False)
+
+
+# ------------------------------------------------------------------------------
+# Integrator figures
+# ------------------------------------------------------------------------------
+
+def gain_error_pct(inputs, steps, ideal):
+    """Error of the least-squares slope of output step against input, through the origin."""
+    if len(inputs) != len(steps) or len(inputs) < 2:
+        raise MeasureError("the gain fit needs two or more pairs of input and step")
+    power = sum(x * x for x in inputs)
+    if power == 0:
+        raise MeasureError("every input is zero")
+    slope = sum(x * y for x, y in zip(inputs, steps)) / power
+    return 100 * abs(slope / ideal - 1)
+
+
+def first_settled_cycle(steps, reference, tolerance):
+    """Index of the first step from which every later step is within tolerance of its reference."""
+    if len(steps) != len(reference):
+        raise MeasureError("each step needs its reference")
+    index = len(steps)
+    while index > 0 and abs(steps[index - 1] - reference[index - 1]) <= tolerance:
+        index -= 1
+    if index == len(steps):
+        raise MeasureError("the last step is not settled, so no sample is")
+    return index
+
+
+def overshoot_pct(times, values, start, stop):
+    """Overshoot of a step response beyond its final value, in percent of the step."""
+    initial, final = value_at(times, values, start), value_at(times, values, stop)
+    step = final - initial
+    if abs(step) < 1e-6:
+        raise MeasureError("the step response does not move")
+    window = [value for time, value in zip(times, values) if start <= time <= stop]
+    peak = max(window) if step > 0 else min(window)
+    return max(0.0, 100 * (peak - final) / step)
+
+
+# ------------------------------------------------------------------------------
+# Frequency response
+# ------------------------------------------------------------------------------
+
+def unity_crossing(frequencies, gain_db, phase_deg):
+    """(frequency, phase) where the gain first falls through 0 dB, interpolated in log frequency."""
+    for index in range(1, len(frequencies)):
+        if gain_db[index - 1] > 0 >= gain_db[index]:
+            share = gain_db[index - 1] / (gain_db[index - 1] - gain_db[index])
+            low, high = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
+            frequency = 10 ** (low + share * (high - low))
+            phase = phase_deg[index - 1] + share * (phase_deg[index] - phase_deg[index - 1])
+            return frequency, phase
+    raise MeasureError("the gain never falls through 0 dB")
+
+
+def phase_margin(phase_at_unity, phase_at_dc):
+    """Margin of an inverting-free loop: 180 degrees plus the phase lag at unity gain."""
+    return 180 + (phase_at_unity - phase_at_dc)

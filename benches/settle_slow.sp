@@ -1,0 +1,22 @@
+* settle_slow.sp : settling of the 0.8 V input step, slow mode
+.param per=4u fastsel=0
+.include whole.spice
+
+VSUP  vdd        0 {vdd}
+VCLK  clk_drive  0 pulse(0 {vdd} 0 1n 1n {per/2-1n} {per})
+VFAST fast_drive 0 {fastsel*vdd}
+VEN   en_drive   0 pwl(0 0 {0.2*per} 0 {0.2*per+2n} {vdd})
+VIN   in_diff    0 pwl(0 0 {4.75*per} 0 {4.75*per+2n} 0.8 {5.75*per} 0.8 {5.75*per+2n} -0.8
++                     {6.75*per} -0.8 {6.75*per+2n} 0.8 {7.75*per} 0.8 {7.75*per+2n} 0)
+
+.tran 1n {8.1*per}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let out_diff = v(outp)-v(outn)
+let in_diff  = v(inp)-v(inn)
+let clk      = v(clk)
+let ready    = v(ready)
+wrdata settle.txt out_diff in_diff clk ready
+.endc

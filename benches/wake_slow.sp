@@ -1,0 +1,53 @@
+* wake_slow.sp : enable to first settled sample, slow mode
+.include whole.spice
+
+* Cases: power-up with en high (bootstrap capacitors and outputs start at 0 V),
+* en just after a falling edge (worst alignment), en just before one (best),
+* and a change of fast from fast. Each event column steps at its case's start;
+* a boundary column ends a case without starting one.
+
+* ------------------------------------------------------------------------------
+* Supply, clocks of both modes, en, fast and input
+* ------------------------------------------------------------------------------
+VSUP  vdd        0 pwl(0 0 2u {vdd})
+VC1   c1         0 pulse(0 1 0 1n 1n 499n 1u)
+VC4   c4         0 pulse(0 1 0 1n 1n 1999n 4u)
+VSEL  csel       0 pwl(0 0 116.25u 0 116.251u 1 128.25u 1 128.251u 0)
+BCLK  clk_drive  0 v = v(vdd)*(v(csel) > 0.5 ? v(c1) : v(c4))
+VENS  en_state   0 pwl(0 1 38.2u 1 38.202u 0 42.05u 0 42.052u 1 74.2u 1 74.202u 0 81.95u 0 81.952u 1)
+BEN   en_drive   0 v = v(vdd)*v(en_state)
+VFS   fast_state 0 pwl(0 0 116.25u 0 116.251u 1 128.25u 1 128.251u 0)
+BFAST fast_drive 0 v = v(vdd)*v(fast_state)
+VI1   i1         0 pulse(0.4 -0.4 0.75u 2n 2n 998n 2u)
+VI4   i4         0 pulse(0.4 -0.4 3u 2n 2n 3998n 8u)
+BIN   in_diff    0 v = v(csel) > 0.5 ? v(i1) : v(i4)
+
+* ------------------------------------------------------------------------------
+* Case markers
+* ------------------------------------------------------------------------------
+VEA   event_a    0 pwl(0 0 2u 0 2.001u 1)
+VBA   bound_a    0 pwl(0 0 38.2u 0 38.201u 1)
+VEB   event_b    0 pwl(0 0 42.05u 0 42.051u 1)
+VBB   bound_b    0 pwl(0 0 74.2u 0 74.201u 1)
+VEC   event_c    0 pwl(0 0 81.95u 0 81.951u 1)
+VBC   bound_c    0 pwl(0 0 114.2u 0 114.201u 1)
+VED   event_d    0 pwl(0 0 128.25u 0 128.251u 1)
+
+.tran 1n 162.5u
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let out_diff = v(outp)-v(outn)
+let in_diff  = v(inp)-v(inn)
+let clk      = v(clk)
+let ready    = v(ready)
+let event_a  = v(event_a)
+let event_b  = v(event_b)
+let event_c  = v(event_c)
+let event_d  = v(event_d)
+let bound_a  = v(bound_a)
+let bound_b  = v(bound_b)
+let bound_c  = v(bound_c)
+wrdata wake.txt out_diff in_diff clk ready event_a event_b event_c event_d bound_a bound_b bound_c
+.endc

@@ -1,0 +1,57 @@
+* ==============================================================================
+* second_stage.spice   class-AB output stage with nonlinear mirror
+* ==============================================================================
+
+.subckt second_stage vdd vss o1p o1n outp outn vtri vrz vc2
+
+* ------------------------------------------------------------------------------
+* Pull-ups
+* ------------------------------------------------------------------------------
+XMPA outp o1p vdd  vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ 300 uA at 2.5 uA/um; o1 near 0.5 V at ss_cold
+XMPB outn o1n vdd  vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to XMPA
+
+* ------------------------------------------------------------------------------
+* Nonlinear mirror pull-downs, sensed from the opposite o1
+* ------------------------------------------------------------------------------
+XMSA gatep o1n vdd   vdd sky130_fd_pr__pfet_01v8 w=10  l=0.25 ad=2.9  as=2.9  pd=20.58  ps=20.58  $ 1/12 of the pull-up, 25 uA
+XMCA gatep vtri trip vss sky130_fd_pr__nfet_01v8 w=16  l=0.5  ad=4.64 as=4.64 pd=32.58  ps=32.58  $ wide, so the mirror node has low impedance
+XMTA trip  gatep vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58   ps=8.58   $ triode mirror device, same beta as XMMA
+XMMA outp  gatep vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58   ps=8.58   $ 50 uA quiescent, grows as the square in slew
+
+XMSB gaten o1p vdd   vdd sky130_fd_pr__pfet_01v8 w=10  l=0.25 ad=2.9  as=2.9  pd=20.58  ps=20.58  $ matched to XMSA
+XMCB gaten vtri trin vss sky130_fd_pr__nfet_01v8 w=16  l=0.5  ad=4.64 as=4.64 pd=32.58  ps=32.58  $ matched to XMCA
+XMTB trin  gaten vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58   ps=8.58   $ matched to XMTA
+XMMB outn  gaten vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58   ps=8.58   $ matched to XMMA
+
+* ------------------------------------------------------------------------------
+* Common-mode pull-downs from cmfb2
+* ------------------------------------------------------------------------------
+XMDA outp vc2 vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 250 uA, five sixths of the pull-down
+XMDB outn vc2 vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ matched to XMDA
+
+* ------------------------------------------------------------------------------
+* Miller compensation through triode Rz
+* ------------------------------------------------------------------------------
+XCCA1 outp nullp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ Cc 2 pF as four 0.5 pF units
+XCCA2 outp nullp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCCA3 outp nullp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCCA4 outp nullp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XMRA  nullp vrz o1p vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 2.7 kOhm fast from the vrz replica
+
+XCCB1 outn nulln sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCCB2 outn nulln sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCCB3 outn nulln sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XCCB4 outn nulln sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+XMRB  nulln vrz o1n vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to XMRA
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+CWCP nullp vss 40f $ Cc bottom plate to substrate
+CWCN nulln vss 40f
+CWOP outp  vss 20f $ output route
+CWON outn  vss 20f
+CWGP gatep vss 5f
+CWGN gaten vss 5f
+
+.ends second_stage

@@ -1,0 +1,109 @@
+// ==============================================================================
+// wake_sequencer.sv   wake-up sequencer for the first integrator
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+// The ports are one vector each way because the Verilator library generator
+// reorders scalar ports. The first net of each d_cosim list lands on the MSB.
+module wake_sequencer #(
+  parameter int HOLD_FAST = 1,
+  parameter int HOLD_SLOW = 1
+) (
+  input  logic [3:0] inputs,
+  output logic [4:0] outputs
+);
+
+  localparam int HOLD_MAX   = (HOLD_FAST > HOLD_SLOW) ? HOLD_FAST : HOLD_SLOW;
+  localparam int COUNT_BITS = $clog2(HOLD_MAX + 1);
+
+  // ----------------------------------------------------------------------------
+  // Port bits
+  // ----------------------------------------------------------------------------
+
+  logic clock, enable, fast, bias_ok;
+  logic bias_enable, mode, reset, preset, ready;
+
+  assign {clock, enable, fast, bias_ok} = inputs;
+  assign outputs                        = {bias_enable, mode, reset, preset, ready};
+
+  // Bias running and reported good
+  logic awake;
+  assign awake = enable & bias_ok;
+
+  // ----------------------------------------------------------------------------
+  // Enable synchroniser and mode
+  // ----------------------------------------------------------------------------
+
+  // Taken on the falling edge so that it has half a cycle to resolve before
+  // the counter reads it on the rising edge.
+  logic enable_sync;
+  always_ff @(negedge clock or negedge enable)
+    if (!enable) enable_sync <= 1'b0;
+    else         enable_sync <= 1'b1;
+
+  // No reset on the mode. It follows fast until the synchroniser is set and
+  // is known after the first falling edge whatever it powered up as. The
+  // select is gated by enable as well, so the mode is known as soon as en is
+  // low, even before a clock edge has cleared the synchroniser.
+  logic mode_held;
+  always_ff @(negedge clock)
+    mode_held <= fast;
+
+  assign mode = (enable & enable_sync) ? mode_held : fast;
+
+  logic change;
+  assign change = enable_sync & (fast ^ mode_held);
+
+  // ----------------------------------------------------------------------------
+  // Hold counter
+  // ----------------------------------------------------------------------------
+
+  // A change of fast is seen on a falling edge but restarts a counter that
+  // runs on rising edges. The toggle pair carries the restart across, and
+  // restart_pending holds preset up until the counter has taken it.
+  logic restart_toggle, restart_seen, restart_pending;
+  always_ff @(negedge clock or negedge awake)
+    if (!awake)      restart_toggle <= 1'b0;
+    else if (change) restart_toggle <= ~restart_toggle;
+
+  assign restart_pending = restart_toggle ^ restart_seen;
+
+  logic [COUNT_BITS-1:0] count, hold;
+  assign hold = mode ? COUNT_BITS'(HOLD_FAST) : COUNT_BITS'(HOLD_SLOW);
+
+  always_ff @(posedge clock or negedge awake)
+    if (!awake) begin
+      restart_seen <= 1'b0;
+      count        <= '0;
+    end else begin
+      restart_seen <= restart_toggle;
+      if (enable_sync) begin
+        if (restart_pending)   count <= COUNT_BITS'(1);
+        else if (count < hold) count <= count + 1'b1;
+      end
+    end
+
+  // ----------------------------------------------------------------------------
+  // Release
+  // ----------------------------------------------------------------------------
+
+  // Set on the falling edge that starts a phi2, so rst opens and ready rises
+  // together at the start of an integration.
+  logic ready_held;
+  always_ff @(negedge clock or negedge awake)
+    if (!awake) ready_held <= 1'b0;
+    else        ready_held <= ~change & ~restart_pending & (count >= hold);
+
+  // ----------------------------------------------------------------------------
+  // Outputs
+  // ----------------------------------------------------------------------------
+
+  // rst stays low while the bias is down, so the reset switches are off and
+  // their bootstrap capacitors can charge.
+  assign bias_enable = enable;
+  assign ready       = awake & ready_held;
+  assign reset       = awake & ~ready_held;
+  assign preset      = ~awake | restart_pending | (count == '0);
+
+endmodule

@@ -1,0 +1,183 @@
+# ==============================================================================
+# test_measure.py   known-answer tests of the waveform measurements
+# ==============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import measure  # noqa: E402
+
+
+def ramp_times(stop, count):
+    return [stop * index / (count - 1) for index in range(count)]
+
+
+def write_table(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# File reading
+# ------------------------------------------------------------------------------
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_table(path, ["time", "a", "b"], [[0, 1, 2], [1e-9, 3, 4], [2e-9, 5, 6]])
+    table = measure.read_columns(path)
+    assert table["a"] == [1, 3, 5] and table["b"] == [2, 4, 6]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "time a\n0 1\n",
+    "time a\n0 1\n1e-9\n",
+    "time a\n0 1\n1e-9 x\n",
+    "time a\n0 1\n1e-9 nan\n",
+    "time a\n0 1\n0 2\n",
+])
+def test_garbled_files_fail(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "absent.txt")
+
+
+def test_missing_column_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.column({"time": [0, 1]}, "v")
+
+
+# ------------------------------------------------------------------------------
+# Interpolation, edges and averages
+# ------------------------------------------------------------------------------
+
+def test_value_at_interpolates_and_refuses_outside():
+    assert measure.value_at([0, 1, 2], [0, 10, 30], 1.5) == pytest.approx(20)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at([0, 1, 2], [0, 10, 30], 2.5)
+
+
+def test_crossings_tell_rising_from_falling():
+    times = ramp_times(3.9e-6, 3901)
+    square = [1.0 if (time % 2e-6) < 1e-6 else 0.0 for time in times]
+    rising = measure.crossings(times, square, 0.5, True)
+    falling = measure.crossings(times, square, 0.5, False)
+    assert [t * 1e9 for t in falling] == pytest.approx([1000, 3000], abs=1.5)
+    assert [t * 1e9 for t in rising] == pytest.approx([2000], abs=1.5)
+
+
+def test_average_of_a_ramp():
+    times = ramp_times(1.0, 101)
+    assert measure.average(times, [2 * t for t in times], 0.25, 0.75) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.average(times, times, 0.5, 1.5)
+
+
+def test_clock_that_never_toggles_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.clock_edges({"time": [0, 1, 2], "clk": [0.0, 0.1, 0.0]})
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def test_settling_of_a_first_order_step():
+    tau, step = 10e-9, 0.4
+    times = ramp_times(500e-9, 50001)
+    values = [step * (1 - math.exp(-t / tau)) for t in times]
+    found = measure.settling_time(times, values, 0.0, 500e-9, 1e-3 * step)
+    assert found == pytest.approx(tau * math.log(1000), rel=0.01)
+
+
+def test_settling_of_a_falling_step_with_ringing():
+    times = ramp_times(1e-6, 100001)
+    values = [-0.4 + 0.4 * math.exp(-t / 50e-9) * math.cos(2 * math.pi * t / 100e-9) for t in times]
+    found = measure.settling_time(times, values, 0.0, 1e-6, 0.4e-3)
+    late = [t for t, v in zip(times, values) if abs(v - values[-1]) > 0.4e-3]
+    assert found == pytest.approx(max(late), abs=1e-9)
+    assert 250e-9 < found < 350e-9
+
+
+def test_waveform_still_moving_takes_the_whole_window():
+    times = ramp_times(1e-6, 1001)
+    found = measure.settling_time(times, [math.sin(2e8 * t) for t in times], 0.0, 1e-6, 1e-6)
+    assert found > 0.99e-6
+
+
+# ------------------------------------------------------------------------------
+# Gain, wake-up and overshoot
+# ------------------------------------------------------------------------------
+
+def test_gain_error_of_a_known_slope():
+    inputs = [0.8, -0.8, 0.1, -0.1, 0.01, -0.01]
+    assert measure.gain_error_pct(inputs, [0.495 * x for x in inputs], 0.5) == pytest.approx(1.0)
+    assert measure.gain_error_pct(inputs, [1.0 * x for x in inputs], 0.5) == pytest.approx(100.0)
+    assert measure.gain_error_pct(inputs, [-0.5 * x for x in inputs], 0.5) == pytest.approx(200.0)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_error_pct([0.0, 0.0], [0.0, 0.0], 0.5)
+
+
+def test_first_settled_cycle():
+    reference = [0.2, -0.2] * 4
+    steps = [0.0, 0.0, 0.15, -0.2, 0.2, -0.2, 0.2, -0.2]
+    assert measure.first_settled_cycle(steps, reference, 1e-3) == 3
+    early = [0.2, -0.2, 0.0, -0.2, 0.2, -0.2, 0.2, -0.2]
+    assert measure.first_settled_cycle(early, reference, 1e-3) == 3
+    with pytest.raises(measure.MeasureError):
+        measure.first_settled_cycle([0.2, 0.0], [0.2, 0.2], 1e-3)
+
+
+def test_overshoot_of_a_second_order_step():
+    zeta = 0.5
+    omega = 2 * math.pi * 1e6
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    times = ramp_times(10e-6, 20001)
+    values = [0.05 * (1 - math.exp(-zeta * omega * t) * (math.cos(damped * t) + zeta / math.sqrt(1 - zeta ** 2) * math.sin(damped * t))) for t in times]
+    expected = 100 * math.exp(-zeta * math.pi / math.sqrt(1 - zeta ** 2))
+    assert measure.overshoot_pct(times, values, 0.0, 10e-6) == pytest.approx(expected, rel=0.01)
+    falling = [-value for value in values]
+    assert measure.overshoot_pct(times, falling, 0.0, 10e-6) == pytest.approx(expected, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Frequency response
+# ------------------------------------------------------------------------------
+
+def two_pole(frequencies, gain, pole1, pole2):
+    magnitude, phase = [], []
+    for frequency in frequencies:
+        response = gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
+        magnitude.append(20 * math.log10(abs(response)))
+        phase.append(math.degrees(math.atan2(response.imag, response.real)))
+    return magnitude, phase
+
+
+def test_unity_crossing_and_margin_of_a_two_pole_loop():
+    frequencies = [10 ** (index / 40) for index in range(0, 40 * 9 + 1)]
+    magnitude, phase = two_pole(frequencies, 1e4, 1e3, 1e7)
+    frequency, at_unity = measure.unity_crossing(frequencies, magnitude, phase)
+    # Unity gain near 7.86 MHz, where the second pole adds 38.2 degrees of lag.
+    assert frequency == pytest.approx(7.86e6, rel=0.02)
+    assert measure.phase_margin(at_unity, phase[0]) == pytest.approx(51.8, abs=0.5)
+
+
+def test_margin_does_not_depend_on_a_whole_turn_of_phase():
+    assert measure.phase_margin(-120 - 360, 0 - 360) == pytest.approx(60)
+    assert measure.phase_margin(-120, 0) == pytest.approx(60)
+
+
+def test_loop_that_never_crosses_unity_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.unity_crossing([1, 10, 100], [10, 5, 1], [0, -10, -20])
