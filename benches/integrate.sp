@@ -11,7 +11,7 @@ VIN   in_diff    0 pwl(0 0 {4.75*per} 0 {4.75*per+2n} 0.8 {5.75*per} 0.8 {5.75*p
 +                     {8.75*per} -0.1 {8.75*per+2n} 0.01 {9.75*per} 0.01 {9.75*per+2n} -0.01
 +                     {10.75*per} -0.01 {10.75*per+2n} 0)
 
-.tran 1n {11.1*per}
+.tran 2n {11.1*per}
 .control
 set wr_singlescale
 set wr_vecnames

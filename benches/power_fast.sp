@@ -8,7 +8,7 @@ VFAST fast_drive 0 {fastsel*vdd}
 VEN   en_drive   0 pwl(0 0 {0.2*per} 0 {0.2*per+2n} {vdd})
 VIN   in_diff    0 pulse(0.4 -0.4 {4.75*per} 2n 2n {per-2n} {2*per})
 
-.tran 1n {10.1*per}
+.tran 5n {10.1*per}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -8,7 +8,7 @@ VFAST fast_drive 0 {fastsel*vdd}
 VEN   en_drive   0 pwl(0 0 {0.2*per} 0 {0.2*per+2n} {vdd} {5*per} {vdd} {5*per+2n} 0)
 VIN   in_diff    0 pulse(0.4 -0.4 {0.75*per} 2n 2n {per-2n} {2*per})
 
-.tran 1n {17*per}
+.tran 5n {17*per}
 .control
 set wr_singlescale
 set wr_vecnames

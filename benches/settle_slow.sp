@@ -9,7 +9,7 @@ VEN   en_drive   0 pwl(0 0 {0.2*per} 0 {0.2*per+2n} {vdd})
 VIN   in_diff    0 pwl(0 0 {4.75*per} 0 {4.75*per+2n} 0.8 {5.75*per} 0.8 {5.75*per+2n} -0.8
 +                     {6.75*per} -0.8 {6.75*per+2n} 0.8 {7.75*per} 0.8 {7.75*per+2n} 0)
 
-.tran 1n {8.1*per}
+.tran 2n {8.1*per}
 .control
 set wr_singlescale
 set wr_vecnames

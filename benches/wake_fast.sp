@@ -33,7 +33,7 @@ VEC   event_c    0 pwl(0 0 22.48u 0 22.481u 1)
 VBC   bound_c    0 pwl(0 0 31.2u 0 31.201u 1)
 VEE   event_e    0 pwl(0 0 52.25u 0 52.251u 1)
 
-.tran 1n 61u
+.tran 2n 61u
 .control
 set wr_singlescale
 set wr_vecnames

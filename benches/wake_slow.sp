@@ -33,7 +33,7 @@ VEC   event_c    0 pwl(0 0 81.95u 0 81.951u 1)
 VBC   bound_c    0 pwl(0 0 114.2u 0 114.201u 1)
 VED   event_d    0 pwl(0 0 128.25u 0 128.251u 1)
 
-.tran 1n 162.5u
+.tran 5n 162.5u
 .control
 set wr_singlescale
 set wr_vecnames

@@ -149,18 +149,21 @@ XRC5  tap20       string_bot vss sky130_fd_pr__res_high_po_0p35 l=250
 XSCB  string_bot  bias_en  vss         vss  sky130_fd_pr__nfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * The fast string runs only until bias_ok rises. The main string alone would
-* need about 5 us to charge the decoupling capacitors from ground.
-XSFT  fast_top    chargeb  vdd         vdd  sky130_fd_pr__pfet_01v8 w=8   l=0.35 ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 0.9 kOhm, vcm within 0.3 % while charging
-XRF1  fast_top    fast80   vss sky130_fd_pr__res_high_po_0p35 l=8 $ 9 kOhm units, 40 uA while charging
-XRF2  fast80      vcm      vss sky130_fd_pr__res_high_po_0p35 l=8
-XRF3  vcm         fast40   vss sky130_fd_pr__res_high_po_0p35 l=8
-XRF4  fast40      fast20   vss sky130_fd_pr__res_high_po_0p35 l=8
-XRF5  fast20      fast_bot vss sky130_fd_pr__res_high_po_0p35 l=8
-XSFB  fast_bot    charge   vss         vss  sky130_fd_pr__nfet_01v8 w=1.5 l=0.35 ad=0.44  as=0.44  pd=3.58   ps=3.58
+* need about 20 us to charge the decoupling capacitors from ground.
+XSFT  fast_top    chargeb  vdd         vdd  sky130_fd_pr__pfet_01v8 w=32  l=0.35 ad=9.28  as=9.28  pd=64.58  ps=64.58  $ 0.22 kOhm, vcm within 0.3 % while charging
+XRF1  fast_top    fast80   vss sky130_fd_pr__res_high_po_0p35 l=2 $ 2.5 kOhm units, 150 uA while charging
+XRF2  fast80      vcm      vss sky130_fd_pr__res_high_po_0p35 l=2
+XRF3  vcm         fast40   vss sky130_fd_pr__res_high_po_0p35 l=2
+XRF4  fast40      fast20   vss sky130_fd_pr__res_high_po_0p35 l=2
+XRF5  fast20      fast_bot vss sky130_fd_pr__res_high_po_0p35 l=2
+XSFB  fast_bot    charge   vss         vss  sky130_fd_pr__nfet_01v8 w=6   l=0.35 ad=1.74  as=1.74  pd=12.58  ps=12.58
 
-* Split 3 : 2 so vcm follows 0.6 vdd through supply steps.
-XCCT  vdd         vcm      sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF
-XCCB  vcm         vss      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF
+* The output common mode reaches vcm through Ci and Cs in series, and cmfb2
+* compares the output with vcm. The decoupling keeps that path to about 10 %
+* of an output step, and is split 3 : 2 so vcm follows 0.6 vdd through
+* supply steps.
+XCCT  vdd         vcm      sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5 $ 12 pF
+XCCB  vcm         vss      sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2 $ 8 pF
 
 * ------------------------------------------------------------------------------
 * Power-down clamps

@@ -29,52 +29,38 @@ Xdrive2e     start2_b     vss vss vdd vdd phi2e                       sky130_fd_
 Xdrive2e_b   phi2e        vss vss vdd vdd phi2e_b                     sky130_fd_sc_hd__inv_2
 
 * early to late delay, side 1
-* clkdlybuf4s50 is used rather than dlygate4sd3, whose 0.42 um hvt PMOS draws
-* about 0.4 uA per cell at ss_hot in the kit models.
-Xlate1_1     start1_b     vss vss vdd vdd late1_1                     sky130_fd_sc_hd__clkdlybuf4s50_1
-Xlate1_2     late1_1      vss vss vdd vdd late1_2                     sky130_fd_sc_hd__clkdlybuf4s50_1
-Xlate1_3     late1_2      vss vss vdd vdd late1_3                     sky130_fd_sc_hd__clkdlybuf4s50_1
-Xlate1_4     late1_3      vss vss vdd vdd late1_4                     sky130_fd_sc_hd__clkdlybuf4s50_1
-Xlate1_5     late1_4      vss vss vdd vdd late1_5                     sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdrive1      late1_5      vss vss vdd vdd phi1                        sky130_fd_sc_hd__inv_2
+* Each delay stage is a kit inverter loading a MIM unit, so the delay comes
+* from one slow ramp rather than a chain of kit delay cells.
+Xlate1_1     start1_b     vss vss vdd vdd late1_1                     sky130_fd_sc_hd__inv_1
+XClate1_1    late1_1      vss  sky130_fd_pr__cap_mim_m3_1 w=8  l=8    $ about 1 ns a stage at tt
+Xlate1_2     late1_1      vss vss vdd vdd late1_2                     sky130_fd_sc_hd__inv_1
+XClate1_2    late1_2      vss  sky130_fd_pr__cap_mim_m3_1 w=8  l=8    $ about 1 ns a stage at tt
+Xdrive1      late1_2      vss vss vdd vdd phi1                        sky130_fd_sc_hd__inv_2
 Xdrive1_b    phi1         vss vss vdd vdd phi1_b                      sky130_fd_sc_hd__inv_2
 
 * early to late delay, side 2
-Xlate2_1     start2_b     vss vss vdd vdd late2_1                     sky130_fd_sc_hd__clkdlybuf4s50_1
-Xlate2_2     late2_1      vss vss vdd vdd late2_2                     sky130_fd_sc_hd__clkdlybuf4s50_1
-Xlate2_3     late2_2      vss vss vdd vdd late2_3                     sky130_fd_sc_hd__clkdlybuf4s50_1
-Xlate2_4     late2_3      vss vss vdd vdd late2_4                     sky130_fd_sc_hd__clkdlybuf4s50_1
-Xlate2_5     late2_4      vss vss vdd vdd late2_5                     sky130_fd_sc_hd__clkdlybuf4s50_1
-Xdrive2      late2_5      vss vss vdd vdd phi2                        sky130_fd_sc_hd__inv_2
+Xlate2_1     start2_b     vss vss vdd vdd late2_1                     sky130_fd_sc_hd__inv_1
+XClate2_1    late2_1      vss  sky130_fd_pr__cap_mim_m3_1 w=8  l=8    $ as side 1
+Xlate2_2     late2_1      vss vss vdd vdd late2_2                     sky130_fd_sc_hd__inv_1
+XClate2_2    late2_2      vss  sky130_fd_pr__cap_mim_m3_1 w=8  l=8    $ as side 1
+Xdrive2      late2_2      vss vss vdd vdd phi2                        sky130_fd_sc_hd__inv_2
 Xdrive2_b    phi2         vss vss vdd vdd phi2_b                      sky130_fd_sc_hd__inv_2
 
 * non-overlap delay after phi1 falls
-* The chain starts from the late phase driver, so the gap is counted from the
-* last switch of side 1 opening.
-Xgap1_1      phi1_b       vss vss vdd vdd gap1_1                      sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap1_2      gap1_1       vss vss vdd vdd gap1_2                      sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap1_3      gap1_2       vss vss vdd vdd gap1_3                      sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap1_4      gap1_3       vss vss vdd vdd gap1_4                      sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap1_5      gap1_4       vss vss vdd vdd gap1_5                      sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap1_6      gap1_5       vss vss vdd vdd gap1_6                      sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap1_7      gap1_6       vss vss vdd vdd gap1_7                      sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap1_8      gap1_7       vss vss vdd vdd gap1_8                      sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap1_9      gap1_8       vss vss vdd vdd gap1_9                      sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap1_10     gap1_9       vss vss vdd vdd gap1_10                     sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap1_11     gap1_10      vss vss vdd vdd done1                       sky130_fd_sc_hd__clkdlybuf4s50_1
+* The delay starts from the late phase driver, so the gap is counted from the
+* last switch of side 1 opening. The buffer restores a sharp edge for the latch.
+Xgap1_1      phi1_b       vss vss vdd vdd gap1_1                      sky130_fd_sc_hd__inv_1
+XCgap1_1     gap1_1       vss  sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ about 2.5 ns a stage at tt
+Xgap1_2      gap1_1       vss vss vdd vdd gap1_2                      sky130_fd_sc_hd__inv_1
+XCgap1_2     gap1_2       vss  sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ about 2.5 ns a stage at tt
+Xgap1_3      gap1_2       vss vss vdd vdd done1                       sky130_fd_sc_hd__buf_1
 
 * non-overlap delay after phi2 falls
-Xgap2_1      phi2_b       vss vss vdd vdd gap2_1                      sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap2_2      gap2_1       vss vss vdd vdd gap2_2                      sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap2_3      gap2_2       vss vss vdd vdd gap2_3                      sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap2_4      gap2_3       vss vss vdd vdd gap2_4                      sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap2_5      gap2_4       vss vss vdd vdd gap2_5                      sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap2_6      gap2_5       vss vss vdd vdd gap2_6                      sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap2_7      gap2_6       vss vss vdd vdd gap2_7                      sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap2_8      gap2_7       vss vss vdd vdd gap2_8                      sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap2_9      gap2_8       vss vss vdd vdd gap2_9                      sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap2_10     gap2_9       vss vss vdd vdd gap2_10                     sky130_fd_sc_hd__clkdlybuf4s50_1
-Xgap2_11     gap2_10      vss vss vdd vdd done2                       sky130_fd_sc_hd__clkdlybuf4s50_1
+Xgap2_1      phi2_b       vss vss vdd vdd gap2_1                      sky130_fd_sc_hd__inv_1
+XCgap2_1     gap2_1       vss  sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ as side 1
+Xgap2_2      gap2_1       vss vss vdd vdd gap2_2                      sky130_fd_sc_hd__inv_1
+XCgap2_2     gap2_2       vss  sky130_fd_pr__cap_mim_m3_1 w=12 l=12   $ as side 1
+Xgap2_3      gap2_2       vss vss vdd vdd done2                       sky130_fd_sc_hd__buf_1
 
 * reset drive, gated by en
 Xreset_gate  rst          en           vss vss vdd vdd reset_in_b     sky130_fd_sc_hd__nand2_1
