@@ -19,7 +19,7 @@ XBIAS   vdd 0 iref bias_en mode vbn vbp vbpc vbnc vref1 vtri vrz vcm bias_ok bia
 * ------------------------------------------------------------------------------
 * Core, both loops, 20 pF and the phi2 network, DC unity feedback
 * ------------------------------------------------------------------------------
-XCORE vdd 0 vip vin outp outn o1p o1n vbn vbp vbpc vbnc g1 vtri vrz g2 ota_core
+XCORE vdd 0 vip vin outp outn o1p o1n vbn vbp vbpc vbnc g1 vtri vrz g2 bias_en ota_core
 XCM1  vdd 0 o1p o1n vref1 vbp c1 preset cmfb1
 XCM2  vdd 0 outp outn cmref vbn vbp c2 preset cmfb2
 CLP   outp 0 20p
@@ -37,17 +37,19 @@ CFN   vip  0    1
 .nodeset v(outp)={0.6*vdd} v(outn)={0.6*vdd} v(vip)={0.6*vdd} v(vin)={0.6*vdd}
 
 * ------------------------------------------------------------------------------
-* Loop breaks at the two control nodes, opened by break1 and break2
+* Loop injection at the two control nodes (Middlebrook's method)
 * ------------------------------------------------------------------------------
-.param break1 = 0 break2 = 0
-RB1 c1 g1 {break1 ? 1g : 1m}
-CB1 g1 inj1 {break1 ? 1 : 1f}
-VI1 inj1 0 dc 0 ac 1
-CD1 c1 0 {break1 ? 100f : 1f}
-RB2 c2 g2 {break2 ? 1g : 1m}
-CB2 g2 inj2 {break2 ? 1 : 1f}
-VI2 inj2 0 dc 0 ac 1
-CD2 c2 0 {break2 ? 150f : 1f}
+* Each loop stays closed at DC. A series source between the control node and the
+* gates it drives and a current source into the gates give the loop gain from a
+* voltage and a current injection, with every load in place. A DC break of the
+* loop let the operating point latch: with the control node held, the input
+* common mode follows the outputs through the DC feedback and the tail's output
+* resistance closes a positive loop through o1.
+.param inj1v = 0 inj1i = 0 inj2v = 0 inj2i = 0
+VI1 g1 c1 dc 0 ac {inj1v}
+II1 0  g1 dc 0 ac {inj1i}
+VI2 g2 c2 dc 0 ac {inj2v}
+II2 0  g2 dc 0 ac {inj2i}
 
 * ------------------------------------------------------------------------------
 * Output reference of cmfb2, stepped by 20 mV

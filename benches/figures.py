@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import (MeasureError, average, clock_edges, column, crossings, first_settled_cycle,  # noqa: E402
-                     gain_error_pct, overshoot_pct, phase_margin, read_columns, settling_time,
+                     gain_error_pct, on_time_constants, overshoot_pct, phase_margin, read_columns, settling_time,
                      unity_crossing, value_at)
 
 SETTLE_BAND   = 1e-3     # 0.1 % of the output step
@@ -238,7 +238,10 @@ def wake(folder):
             raise MeasureError(f"{name} is followed by only {len(chosen)} cycles")
         period = ends[-1] - ends[-2]
         reference = reference_steps(chosen)
-        first = first_settled_cycle([step for _, step in chosen], reference, SETTLE_BAND * max(map(abs, reference)))
+        level = max(column(table, "clk")) / 2
+        ready = [value_at(times, column(table, "ready"), end - SAMPLE_MARGIN) > level for end in ends]
+        first = first_settled_cycle([step for _, step in chosen], reference, SETTLE_BAND * max(map(abs, reference)),
+                                    ready)
         report("wake_cycles", (ends[first] - begin) / period)
 
 
@@ -320,7 +323,32 @@ def ready_before_bias(table, case):
     return early
 
 
+SWITCHES = (                    # (switch, phase that closes it, capacitor it drives)
+    ("s1p", "phi1", 2e-12), ("s1n", "phi1", 2e-12),
+    ("s2p", "phi1e", 2e-12), ("s2n", "phi1e", 2e-12),
+    ("s3p", "phi2", 2e-12), ("s3n", "phi2", 2e-12),
+    ("s4p", "phi2e", 2e-12), ("s4n", "phi2e", 2e-12),
+    ("rp", "reset", 4e-12), ("rn", "reset", 4e-12),
+)
+
+
+def switches(folder):
+    """Worst on-resistance times capacitor of each switch, from the gds of its two devices."""
+    check_log(folder)
+    table = read_columns(folder / "switches.txt")
+    times = column(table, "time")
+    worst = 0.0
+    for name, phase, capacitance in SWITCHES:
+        gn, gp = column(table, f"{name}_gn"), column(table, f"{name}_gp")
+        conductance = [n + p for n, p in zip(gn, gp)]
+        largest = max(on_time_constants(times, column(table, phase), conductance, capacitance))
+        report(f"{name}_ns", largest * 1e9)
+        worst = max(worst, largest)
+    report("ron_c_ns", worst * 1e9)
+
+
 COMMANDS = {
+    "switches": switches,
     "ac": open_loop,
     "cm": common_mode,
     "noise": noise,

@@ -130,12 +130,19 @@ def gain_error_pct(inputs, steps, ideal):
     return 100 * abs(slope / ideal - 1)
 
 
-def first_settled_cycle(steps, reference, tolerance):
-    """Index of the first step from which every later step is within tolerance of its reference."""
+def first_settled_cycle(steps, reference, tolerance, ready=None):
+    """Index of the first step from which every later step is within tolerance of its reference.
+
+    Where ready flags are given, a step read while ready is low does not count
+    as settled: a reset can move the output by just the expected step.
+    """
     if len(steps) != len(reference):
         raise MeasureError("each step needs its reference")
+    if ready is not None and len(ready) != len(steps):
+        raise MeasureError("each step needs its ready flag")
+    flags = ready if ready is not None else [True] * len(steps)
     index = len(steps)
-    while index > 0 and abs(steps[index - 1] - reference[index - 1]) <= tolerance:
+    while index > 0 and flags[index - 1] and abs(steps[index - 1] - reference[index - 1]) <= tolerance:
         index -= 1
     if index == len(steps):
         raise MeasureError("the last step is not settled, so no sample is")
@@ -172,3 +179,38 @@ def unity_crossing(frequencies, gain_db, phase_deg):
 def phase_margin(phase_at_unity, phase_at_dc):
     """Margin of an inverting-free loop: 180 degrees plus the phase lag at unity gain."""
     return 180 + (phase_at_unity - phase_at_dc)
+
+
+# ------------------------------------------------------------------------------
+# Switches
+# ------------------------------------------------------------------------------
+
+def on_time_constants(times, phase, conductance, capacitance):
+    """capacitance / conductance in the middle of each interval in which the phase is high.
+
+    The phase is taken as high above half of its swing. An interval must both
+    start and end inside the run; a phase that is never high for a whole
+    interval, or a conductance that is not positive there, gives no figure.
+    """
+    if len(phase) != len(times) or len(conductance) != len(times):
+        raise MeasureError("the phase and the conductance need one value at each time")
+    if capacitance <= 0:
+        raise MeasureError("the capacitance must be positive")
+    if max(phase) - min(phase) < 0.5:
+        raise MeasureError("the phase does not toggle")
+    level = (max(phase) + min(phase)) / 2
+    rises = crossings(times, phase, level, True)
+    falls = crossings(times, phase, level, False)
+    constants = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if not later:
+            break
+        middle = (rise + later[0]) / 2
+        value = value_at(times, conductance, middle)
+        if value <= 0:
+            raise MeasureError(f"the conductance is {value:.3g} S at {middle:.4g} s")
+        constants.append(capacitance / value)
+    if not constants:
+        raise MeasureError("the phase is never high for a whole interval")
+    return constants

@@ -19,7 +19,7 @@ XREF    vbench vdd iref bench_reference
 * Device under test
 * ------------------------------------------------------------------------------
 XBIAS vdd 0 iref bias_en mode vbn vbp vbpc vbnc vref1 vtri vrz vcm bias_ok bias_generator
-XOTA  vdd 0 vip vin outp outn vbn vbp vbpc vbnc vref1 vtri vrz vcm preset ota
+XOTA  vdd 0 vip vin outp outn vbn vbp vbpc vbnc vref1 vtri vrz vcm preset bias_en ota
 
 * ------------------------------------------------------------------------------
 * Loads: 20 pF and the phi2 network, Ci in series with Cs to vcm
@@ -47,7 +47,7 @@ EACN acn  0    acp 0 -1
 * ------------------------------------------------------------------------------
 * Mirror path alone: a second output stage with its outputs held
 * ------------------------------------------------------------------------------
-XMIR   vdd 0 o1hold o1sense holdp holdn vtri vrz vc2hold second_stage
+XMIR   vdd 0 o1hold o1sense holdp holdn vtri vrz vc2hold bias_en second_stage
 EO1H   o1hold  0 vref1 0 1
 EO1S   o1sense sen vref1 0 1
 VSEN   sen     0 dc 0 ac 1

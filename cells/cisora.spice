@@ -17,7 +17,7 @@ XBIAS vdd vss iref bias_en mode vbn vbp vbpc vbnc vref1 vtri vrz vcm bias_ok bia
 * ------------------------------------------------------------------------------
 * Amplifier and switched-capacitor network
 * ------------------------------------------------------------------------------
-XOTA vdd vss sumn sump outp outn vbn vbp vbpc vbnc vref1 vtri vrz vcm preset ota
+XOTA vdd vss sumn sump outp outn vbn vbp vbpc vbnc vref1 vtri vrz vcm preset bias_en ota
 XSC  vdd vss clk en rst inp inn vcm sump sumn outp outn sc_network
 
 * ------------------------------------------------------------------------------

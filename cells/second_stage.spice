@@ -2,7 +2,7 @@
 * second_stage.spice   class-AB output stage with nonlinear mirror
 * ==============================================================================
 
-.subckt second_stage vdd vss o1p o1n outp outn vtri vrz vc2
+.subckt second_stage vdd vss o1p o1n outp outn vtri vrz vc2 bias_en
 
 * ------------------------------------------------------------------------------
 * Pull-ups
@@ -44,6 +44,12 @@ XCCB3 outn nulln sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCCB4 outn nulln sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XMRB  nulln vrz o1n vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to XMRA
 
+* ------------------------------------------------------------------------------
+* Power-down clamps: with the bias off nothing holds o1, and a low o1 turns on
+* the pull-up and, through the opposite sense device, the mirror below it
+* ------------------------------------------------------------------------------
+XMKA o1p bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes o1 to vdd in power-down; 0.35 um for leakage
+XMKB o1n bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMKA
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------

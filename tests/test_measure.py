@@ -139,6 +139,19 @@ def test_first_settled_cycle():
         measure.first_settled_cycle([0.2, 0.0], [0.2, 0.2], 1e-3)
 
 
+def test_first_settled_cycle_waits_for_ready():
+    # A reset from -0.2 V to 0 looks like the expected +0.2 V step; only ready tells them apart.
+    reference = [0.2, -0.2] * 4
+    steps = [0.2, -0.2, 0.2, -0.2, 0.2, -0.2, 0.2, -0.2]
+    ready = [False, False, False, True, True, True, True, True]
+    assert measure.first_settled_cycle(steps, reference, 1e-3, ready) == 3
+    assert measure.first_settled_cycle(steps, reference, 1e-3) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.first_settled_cycle(steps, reference, 1e-3, ready[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.first_settled_cycle(steps, reference, 1e-3, ready[:-1] + [False])
+
+
 def test_overshoot_of_a_second_order_step():
     zeta = 0.5
     omega = 2 * math.pi * 1e6
@@ -181,3 +194,64 @@ def test_margin_does_not_depend_on_a_whole_turn_of_phase():
 def test_loop_that_never_crosses_unity_fails():
     with pytest.raises(measure.MeasureError):
         measure.unity_crossing([1, 10, 100], [10, 5, 1], [0, -10, -20])
+
+
+# ------------------------------------------------------------------------------
+# Switch time constants
+# ------------------------------------------------------------------------------
+
+def square(times, period, high_first):
+    """1.8 V during the first (or second) half of each period."""
+    return [1.8 if ((time % period) < period / 2) == high_first else 0.0 for time in times]
+
+
+def test_on_time_constant_known_answer():
+    times = ramp_times(4e-6, 4001)
+    phase = square(times, 1e-6, False)              # high from 0.5 to 1 us of each period
+    conductance = [1e-3] * len(times)               # 1 kOhm
+    constants = measure.on_time_constants(times, phase, conductance, 2e-12)
+    assert len(constants) == 4
+    assert all(constant == pytest.approx(2e-9, rel=1e-6) for constant in constants)
+
+
+def test_on_time_constant_reads_the_high_interval():
+    # The conductance is 1 mS while the phase is high and 0.5 mS while it is low:
+    # reading the low interval (a swapped edge) would double the figure.
+    times = ramp_times(4e-6, 4001)
+    phase = square(times, 1e-6, True)
+    conductance = [1e-3 if level > 0.9 else 0.5e-3 for level in phase]
+    constants = measure.on_time_constants(times, phase, conductance, 2e-12)
+    assert max(constants) == pytest.approx(2e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [(1e-3, 0.25e-3), (0.25e-3, 1e-3)])
+def test_on_time_constant_worst_in_both_orders(order):
+    times = ramp_times(2e-6, 2001)
+    phase = square(times, 1e-6, False)
+    conductance = [order[0] if time < 1e-6 else order[1] for time in times]
+    constants = measure.on_time_constants(times, phase, conductance, 1e-12)
+    assert max(constants) == pytest.approx(4e-9, rel=1e-6)
+    assert min(constants) == pytest.approx(1e-9, rel=1e-6)
+
+
+def test_on_time_constant_without_a_whole_interval_fails():
+    times = ramp_times(1e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.on_time_constants(times, [0.0] * len(times), [1e-3] * len(times), 1e-12)
+    rising_only = [1.8 if time > 0.5e-6 else 0.0 for time in times]
+    with pytest.raises(measure.MeasureError):
+        measure.on_time_constants(times, rising_only, [1e-3] * len(times), 1e-12)
+
+
+def test_on_time_constant_with_a_dead_switch_fails():
+    times = ramp_times(2e-6, 2001)
+    phase = square(times, 1e-6, False)
+    with pytest.raises(measure.MeasureError):
+        measure.on_time_constants(times, phase, [0.0] * len(times), 1e-12)
+
+
+def test_on_time_constant_with_short_columns_fails():
+    times = ramp_times(2e-6, 2001)
+    phase = square(times, 1e-6, False)
+    with pytest.raises(measure.MeasureError):
+        measure.on_time_constants(times, phase[:-1], [1e-3] * len(times), 1e-12)

@@ -8,9 +8,9 @@ Each entry is a failure met while the first circuit was designed, with its cause
 
 The operating point of the amplifier with both common-mode loops closed sometimes landed with o1 at the supply and the pull-ups off. A symmetric differential-difference pair in cmfb1 could sink at most the nominal folding current, so with o1 pulled high it had no range left to bring it back. The vref1 side of the pair was widened (W = 5 um) so that the sinks reach three times their nominal current, and the diodes were split unequally (6.7 um and 13.3 um). The same range lets cmfb1 recover when the outputs start at 0 V after a supply ramp.
 
-### 1.2 Preset and power-down current
+### 1.2 Power-down current of 1.6 mA
 
-With bias_en low and preset low the amplifier drew 1.7 mA, because the class-AB pull-ups were left without their gate clamp. The sequencer holds preset high whenever its reset is active, which includes power-down, and each common-mode loop has a preset replica that pins its control node.
+With bias_en low and preset low the amplifier drew 1.7 mA, because the class-AB pull-ups were left without a gate clamp. Holding preset high through power-down did not remove it: the powerdown bench at tt still read 1570 uA. With the bias off nothing holds o1; it settled near 0.36 V, which turned on both pull-ups and, through the opposite sense devices, both mirror pull-downs under them. Each o1 now has a PMOS clamp to vdd gated by bias_en (1 um by 0.35 um, off while the bias runs), so the pull-ups and the mirrors are off in power-down; the same bench then read 3.7 nA at tt. ota_core gained a bias_en pin for it.
 
 ### 1.3 vrz stopped short of the rail at ff_hot
 
@@ -27,6 +27,10 @@ The bias generator draws 26 uA to 27.7 uA in slow mode against the 25 uA of its 
 ### 1.6 Leakage of short PMOS devices in power-down
 
 A 0.15 um PMOS leaks about 50 nA per um at ff_hot, and the kit's dlygate4sd3 delay cell, whose 0.42 um high-threshold PMOS draws about 0.4 uA at ss_hot, was rejected for the same reason. Every PMOS that holds vdd across it in power-down is 0.35 um long.
+
+### 1.7 Hold of one counted edge in fast mode
+
+The architecture counts two rising edges in fast mode. The sequencer is held in reset until bias_ok rises, so a bias start-up that ends just after a falling edge waits a whole cycle for the synchroniser, and with two counted edges the wake-up could take more than four cycles. Both modes count one rising edge, and the wake_align bench steps en over a whole clock period in eighths. The reset switches stay open until bias_ok rises, so their bootstrap capacitors charge while the bias starts.
 
 ## 2 Benches and simulation
 
@@ -49,3 +53,11 @@ The d_cosim shim keeps the Verilated model in static storage, so a second instan
 ### 2.5 The sequencer library built with a status of zero when Verilator failed
 
 ngspice's vlnggen script returns 0 even when Verilator stops with an error. The Makefile removes the library first and tests for it afterwards, and prints the Verilator log when it is missing.
+
+### 2.6 Resistive break of the common-mode loops latched in slow mode
+
+The first common-mode benches broke each loop at DC with 1 GOhm and a 1 F capacitor. In slow mode the operating point with either loop broken had o1 at 40 mV and the outputs at 1.75 V, and the loop gain read -98 dB at every frequency. With the control node no longer tied to the gates at DC, the input common mode follows the outputs through the bench's DC feedback and the tail's output resistance closes a positive loop through o1, so the open-loop operating point is not unique. The loops now stay closed at DC and the loop gain comes from Middlebrook's voltage and current injections at the control node; at tt fast mode the first loop's margin moved from 103 to 97 degrees and the slow-mode loops read 95 and 102 degrees.
+
+### 2.7 A reset step read as a settled sample
+
+The wake benches drive an input that alternates in sign, so the integrator swings between 0 and one step. In a change of mode the reset took the output from -0.2 V to 0 in the same cycle as a +0.4 V input, which is exactly the expected step, and wake_slow read 0.94 cycles for a wake-up that released ready two cycles later. A sample now counts as settled only if ready is high when it is read; the same run then read 1.94 cycles.
