@@ -30,8 +30,8 @@ XCIN  outn sumn sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 XCSN  sumn vcm  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 RSP   sump vcm  1g
 RSN   sumn vcm  1g
-RFP   outp vin  1g
-RFN   outn vip  1g
+RFP   outp vin  10meg
+RFN   outn vip  10meg
 CFP   vin  0    1
 CFN   vip  0    1
 .nodeset v(outp)={0.6*vdd} v(outn)={0.6*vdd} v(vip)={0.6*vdd} v(vin)={0.6*vdd}

@@ -10,9 +10,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import (MeasureError, average, clock_edges, column, crossings, first_settled_cycle,  # noqa: E402
-                     gain_error_pct, on_time_constants, overshoot_pct, phase_margin, read_columns, settling_time,
-                     unity_crossing, value_at)
+from measure import (MeasureError, average, clock_edges, column, crossings, device_densities,  # noqa: E402
+                     first_settled_cycle, gain_error_pct, noise_shares, on_time_constants, overshoot_pct,
+                     phase_margin, read_columns, read_raw_ascii, settling_time, unity_crossing, value_at)
 
 SETTLE_BAND   = 1e-3     # 0.1 % of the output step
 SAMPLE_MARGIN = 10e-9    # read the output this long before the phase ends
@@ -128,6 +128,10 @@ def noise(folder):
     # differential input noise is twice the density referred to it.
     density = [2 * value for value in column(table, "input_noise")]
     report("vn_nv", spot_noise(column(table, "frequency"), density, 100e3) * 1e9)
+    shares = noise_shares(device_densities(read_raw_ascii(folder / "noise_devices.raw")))
+    print("largest shares of the output noise power at 100 kHz:")
+    for name, share in sorted(shares.items(), key=lambda item: -item[1])[:8]:
+        print(f"  {share:5.1f} %  {name}")
 
 
 # ------------------------------------------------------------------------------
@@ -243,6 +247,20 @@ def wake(folder):
         first = first_settled_cycle([step for _, step in chosen], reference, SETTLE_BAND * max(map(abs, reference)),
                                     ready)
         report("wake_cycles", (ends[first] - begin) / period)
+        report("release_tail_pct", release_share(table, begin, ends[-1] - SAMPLE_MARGIN))
+
+
+def release_share(table, begin, end):
+    """Tail current when ready first rises after begin, in percent of its value at end."""
+    times, ready, tail = column(table, "time"), column(table, "ready"), column(table, "tail")
+    level = max(column(table, "clk")) / 2
+    rises = [when for when in crossings(times, ready, level, True) if begin < when < end]
+    if not rises:
+        raise MeasureError(f"ready does not rise between {begin * 1e6:.3f} and {end * 1e6:.3f} us")
+    final = value_at(times, tail, end)
+    if final <= 0:
+        raise MeasureError(f"the tail current is {final:.3g} A at {end * 1e6:.3f} us")
+    return 100 * value_at(times, tail, rises[0]) / final
 
 
 def reference_steps(steps):

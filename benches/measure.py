@@ -214,3 +214,68 @@ def on_time_constants(times, phase, conductance, capacitance):
     if not constants:
         raise MeasureError("the phase is never high for a whole interval")
     return constants
+
+
+# ------------------------------------------------------------------------------
+# Noise contributors
+# ------------------------------------------------------------------------------
+
+def read_raw_ascii(path):
+    """{name: [values]} of an ngspice ASCII raw file of real vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    header = {}
+    index = 0
+    while index < len(lines) and lines[index] != "Variables:":
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: the header has no variable or point count") from None
+    if "complex" in header.get("Flags", ""):
+        raise MeasureError(f"{path} holds complex vectors")
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        words = line.split()
+        if len(words) < 2:
+            raise MeasureError(f"{path}: a variable line has no name")
+        names.append(words[1])
+    rest = lines[index + 1 + count:]
+    if len(names) != count or not rest or rest[0] != "Values:":
+        raise MeasureError(f"{path}: the variable list is cut short")
+    words = " ".join(rest[1:]).split()
+    if len(words) != points * (count + 1):
+        raise MeasureError(f"{path}: {len(words)} words of values, expected {points * (count + 1)}")
+    table = {name: [] for name in names}
+    for point in range(points):
+        block = words[point * (count + 1):(point + 1) * (count + 1)]
+        if int(block[0]) != point:
+            raise MeasureError(f"{path}: point {block[0]} where {point} was due")
+        for name, word in zip(names, block[1:]):
+            try:
+                value = float(word)
+            except ValueError:
+                raise MeasureError(f"{path}: {word} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}: {name} is not finite")
+            table[name].append(value)
+    return table
+
+
+def noise_shares(densities):
+    """Each device's share in percent of the total noise power, from {device: density}."""
+    total = sum(value * value for value in densities.values())
+    if not densities or total <= 0:
+        raise MeasureError("no device contributes noise")
+    return {name: 100 * value * value / total for name, value in densities.items()}
+
+
+def device_densities(table, prefix="onoise."):
+    """The output noise density of each device at the first point, without its generators' parts."""
+    names = [name for name in table if name.startswith(prefix)]
+    known = set(names)
+    return {name[len(prefix):]: table[name][0] for name in names if name.rsplit(".", 1)[0] not in known}

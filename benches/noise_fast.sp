@@ -9,4 +9,9 @@ noise v(outp,outn) vacp dec 20 1k 10meg
 setplot noise1
 let input_noise = inoise_spectrum
 wrdata noise.txt input_noise
+* each device's share at 100 kHz, from a one-point run with a summary
+noise v(outp,outn) vacp lin 1 100k 100k 1
+setplot noise3
+set filetype=ascii
+write noise_devices.raw
 .endc

@@ -36,8 +36,10 @@ RSN  sumn vcm  1g
 * ------------------------------------------------------------------------------
 * Unity feedback for DC only, differential drive for AC
 * ------------------------------------------------------------------------------
-RFP  outp vin  1g
-RFN  outn vip  1g
+* 10 MOhm with 1 F puts the loop's break near 16 nHz. With 1 GOhm the operating
+* point at ss_hot converged falsely, with the inputs 0.56 V below the outputs.
+RFP  outp vin  10meg
+RFN  outn vip  10meg
 CACP vip  acp  1
 CACN vin  acn  1
 VACP acp  0    dc 0 ac 0.5

@@ -15,7 +15,7 @@ set wr_singlescale
 set wr_vecnames
 run
 let out_diff = v(outp)-v(outn)
-let in_diff  = v(inp)-v(inn)
+let in_diff  = v(in_diff)
 let clk      = v(clk)
 let ready    = v(ready)
 wrdata settle.txt out_diff in_diff clk ready

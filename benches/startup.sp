@@ -68,7 +68,7 @@ BCK  clk_seq 0 v = v(ck)*v(s3)
 XSEQ s3 0 clk_seq s3 f ok3 seq_bias_en seq_mode seq_rst seq_preset seq_ready wake_sequencer
 CSEQ seq_ready 0 10f
 
-.tran 2n 106u
+.tran 10n 106u
 .control
 set wr_singlescale
 set wr_vecnames

@@ -43,9 +43,12 @@ VB6   bound_6    0 pwl(0 0 65.395u 0 65.396u 1)
 .control
 set wr_singlescale
 set wr_vecnames
+* the first stage's tail current, to show how far the bias has come at release
+save all @m.xdut.xota.xcore.x1.xm0.msky130_fd_pr__nfet_01v8[id]
 run
+let tail     = @m.xdut.xota.xcore.x1.xm0.msky130_fd_pr__nfet_01v8[id]
 let out_diff = v(outp)-v(outn)
-let in_diff  = v(inp)-v(inn)
+let in_diff  = v(in_diff)
 let clk      = v(clk)
 let ready    = v(ready)
 let event_0 = v(event_0)
@@ -63,5 +66,5 @@ let bound_3 = v(bound_3)
 let bound_4 = v(bound_4)
 let bound_5 = v(bound_5)
 let bound_6 = v(bound_6)
-wrdata wake.txt out_diff in_diff clk ready event_0 event_1 event_2 event_3 event_4 event_5 event_6 event_7 bound_0 bound_1 bound_2 bound_3 bound_4 bound_5 bound_6
+wrdata wake.txt out_diff in_diff clk ready tail event_0 event_1 event_2 event_3 event_4 event_5 event_6 event_7 bound_0 bound_1 bound_2 bound_3 bound_4 bound_5 bound_6
 .endc

@@ -37,9 +37,12 @@ VEE   event_e    0 pwl(0 0 52.25u 0 52.251u 1)
 .control
 set wr_singlescale
 set wr_vecnames
+* the first stage's tail current, to show how far the bias has come at release
+save all @m.xdut.xota.xcore.x1.xm0.msky130_fd_pr__nfet_01v8[id]
 run
+let tail     = @m.xdut.xota.xcore.x1.xm0.msky130_fd_pr__nfet_01v8[id]
 let out_diff = v(outp)-v(outn)
-let in_diff  = v(inp)-v(inn)
+let in_diff  = v(in_diff)
 let clk      = v(clk)
 let ready    = v(ready)
 let event_a  = v(event_a)
@@ -49,5 +52,5 @@ let event_e  = v(event_e)
 let bound_a  = v(bound_a)
 let bound_b  = v(bound_b)
 let bound_c  = v(bound_c)
-wrdata wake.txt out_diff in_diff clk ready event_a event_b event_c event_e bound_a bound_b bound_c
+wrdata wake.txt out_diff in_diff clk ready tail event_a event_b event_c event_e bound_a bound_b bound_c
 .endc

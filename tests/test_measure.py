@@ -255,3 +255,63 @@ def test_on_time_constant_with_short_columns_fails():
     phase = square(times, 1e-6, False)
     with pytest.raises(measure.MeasureError):
         measure.on_time_constants(times, phase[:-1], [1e-3] * len(times), 1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Noise contributors
+# ------------------------------------------------------------------------------
+
+RAW = """Title: test
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tonoise.m.xa\tvoltage-density
+\t2\tonoise.m.xa.id\tvoltage-density
+\t3\tonoise.m.xb\tvoltage-density
+\t4\tonoise.r.xr\tvoltage-density
+Values:
+ 0\t1.0e+05
+\t3.0e-08
+\t2.9e-08
+\t4.0e-08
+\t0.0e+00
+"""
+
+
+def test_noise_shares_known_answer(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW)
+    densities = measure.device_densities(measure.read_raw_ascii(path))
+    assert densities == {"m.xa": 3e-8, "m.xb": 4e-8, "r.xr": 0.0}
+    shares = measure.noise_shares(densities)
+    # Powers add: 9 and 16 of 25, so 36 % and 64 %, not the 43 % and 57 % of the densities
+    assert shares["m.xa"] == pytest.approx(36.0)
+    assert shares["m.xb"] == pytest.approx(64.0)
+    assert shares["r.xr"] == 0.0
+
+
+@pytest.mark.parametrize("cut", [
+    lambda text: text.replace("No. Variables: 5", "No. Variables: 6"),
+    lambda text: text.replace("\t4.0e-08", "\tfour"),
+    lambda text: text[:text.index("Values:")],
+    lambda text: text.replace("No. Points: 1", "No. Points: x"),
+    lambda text: text.replace("Flags: real", "Flags: complex"),
+])
+def test_garbled_raw_fails(tmp_path, cut):
+    path = tmp_path / "noise.raw"
+    path.write_text(cut(RAW))
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw_ascii(path)
+
+
+def test_missing_raw_or_no_noise_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw_ascii(tmp_path / "absent.raw")
+    with pytest.raises(measure.MeasureError):
+        measure.noise_shares({"m.xa": 0.0})
+    with pytest.raises(measure.MeasureError):
+        measure.noise_shares({})

@@ -61,3 +61,11 @@ The first common-mode benches broke each loop at DC with 1 GOhm and a 1 F capaci
 ### 2.7 A reset step read as a settled sample
 
 The wake benches drive an input that alternates in sign, so the integrator swings between 0 and one step. In a change of mode the reset took the output from -0.2 V to 0 in the same cycle as a +0.4 V input, which is exactly the expected step, and wake_slow read 0.94 cycles for a wake-up that released ready two cycles later. A sample now counts as settled only if ready is high when it is read; the same run then read 1.94 cycles.
+
+### 2.8 False operating point through 1 GOhm
+
+The open-loop benches close the amplifier's DC loop through 1 GOhm from each output to the opposite input. At ss_hot in fast mode ngspice reported an operating point with the inputs at 0.29 V and the outputs at 0.85 V, a current of 0.56 nA through a resistor whose far end draws none; the tail then sat at 0.1 mV, and ac_fast read 40 dB and -145 mV of headroom. The same deck with a 0 V source in series with the resistor converged to the true point. The cm_slow deck at ff_hot landed in the same kind of point, with its inputs 0.6 V below its outputs, and read 47 % of common-mode overshoot. The DC feedback is now 10 MOhm, which with the 1 F coupling still puts the loop's break near 16 nHz; ac_fast at ss_hot then read 103.5 dB and 96 mV, and cm_slow at ff_hot 11.2 %.
+
+### 2.9 Input pins read as the sampled input
+
+The whole-circuit decks first wrote the input as the difference of the pin voltages, which carry the switches' kick-back through the 500 Ohm source. Read 2 ns before a phase, it moved by up to 1 mV, a quarter of the 0.1 % band, so the wake figure at ff_cold marked settled samples as unsettled and read 9 cycles. The decks now write the source's own value, in_diff, which is also what a user applies.
