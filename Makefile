@@ -6,7 +6,9 @@ MODE   ?= fast
 CORNER ?= tt
 TEMP   ?=
 CONFIG := signoff/cisora.toml
-PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV   := build/venv
+PYTHON ?= $(VENV)/bin/python
 
 # A process and a temperature name one of the configuration's corners
 ifeq ($(CORNER),tt)
@@ -20,11 +22,18 @@ AT := $(if $(TEMP),--at temp=$(TEMP))
 
 include rtl/build.mk
 
-.PHONY: all build sim ac wake test unit signoff layout extract model seq clean
+.PHONY: all setup build sim ac wake test unit signoff layout extract model seq clean
 
 all: build
 
+# Everything the tests need: the sequencer library and a Python with pytest
+setup: build $(VENV)/bin/pytest
+
 build: sequencer
+
+$(VENV)/bin/pytest:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet pytest
 
 # ------------------------------------------------------------------------------
 # Single benches while designing
@@ -43,13 +52,15 @@ wake: build
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-unit:
+unit: $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/bin/pytest)
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration, whole; the sequencer bench runs inside it
 signoff: build
-	signoff run $(CONFIG)
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: unit seq-tb signoff
+test: unit signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

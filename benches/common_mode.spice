@@ -30,11 +30,19 @@ XCIN  outn sumn sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
 XCSN  sumn vcm  sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 RSP   sump vcm  1g
 RSN   sumn vcm  1g
-RFP   outp vin  10meg
-RFN   outn vip  10meg
-CFP   vin  0    1
-CFN   vip  0    1
-.nodeset v(outp)={0.6*vdd} v(outn)={0.6*vdd} v(vip)={0.6*vdd} v(vin)={0.6*vdd}
+* Inputs at vcm with the differential part of the DC feedback only, as in
+* the open-loop benches
+RFP   outp fbn  10meg
+RFN   outn fbp  10meg
+CFP   fbn  0    1
+CFN   fbp  0    1
+BVIP  vip  0    v = v(vcm) + 0.5*(v(fbp) - v(fbn))
+BVIN  vin  0    v = v(vcm) - 0.5*(v(fbp) - v(fbn))
+.nodeset v(outp)={0.6*vdd} v(outn)={0.6*vdd}
+* The bias_ok detector holds a latch; starting it at its enabled state keeps
+* the operating point search out of ngspice's transient fallback.
+.nodeset v(xbias.ok)={vdd} v(xbias.okb)=0 v(xbias.okd)={vdd} v(xbias.okdb)=0 v(xbias.delay)={vdd}
+.nodeset v(bias_ok)={vdd} v(xbias.boost)=0 v(xbias.charge)=0 v(xbias.chargeb)={vdd}
 
 * ------------------------------------------------------------------------------
 * Loop injection at the two control nodes (Middlebrook's method)

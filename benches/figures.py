@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import (MeasureError, average, clock_edges, column, crossings, device_densities,  # noqa: E402
-                     first_settled_cycle, gain_error_pct, noise_shares, on_time_constants, overshoot_pct,
+                     first_settled_cycle, gain_error_pct, line_fit, noise_shares, on_time_constants, overshoot_pct,
                      phase_margin, read_columns, read_raw_ascii, settling_time, unity_crossing, value_at)
 
 SETTLE_BAND   = 1e-3     # 0.1 % of the output step
@@ -264,12 +264,16 @@ def release_share(table, begin, end):
 
 
 def reference_steps(steps):
-    """Each cycle's expected step: the input times the mean gain of the last four cycles."""
-    tail = [(given, step) for given, step in steps[-4:]]
+    """Each cycle's expected step, from a line through the last four cycles' input and step.
+
+    The line's offset carries the instance's own offset, which an integrator
+    adds to every step, so a mismatch sample is compared with itself.
+    """
+    tail = steps[-4:]
     if any(abs(given) < 1e-3 for given, _ in tail):
         raise MeasureError("the last cycles carry no input")
-    gain = sum(step / given for given, step in tail) / len(tail)
-    return [gain * given for given, _ in steps]
+    slope, offset = line_fit([given for given, _ in tail], [step for _, step in tail])
+    return [slope * given + offset for given, _ in steps]
 
 
 def supply_power(folder):

@@ -130,6 +130,19 @@ def gain_error_pct(inputs, steps, ideal):
     return 100 * abs(slope / ideal - 1)
 
 
+def line_fit(inputs, outputs):
+    """(slope, intercept) of the least-squares line through the pairs."""
+    if len(inputs) != len(outputs) or len(inputs) < 2:
+        raise MeasureError("a line needs two or more pairs")
+    count = len(inputs)
+    mean_x, mean_y = sum(inputs) / count, sum(outputs) / count
+    spread = sum((x - mean_x) ** 2 for x in inputs)
+    if spread <= 1e-12 * max(1.0, max(abs(x) for x in inputs)) ** 2:
+        raise MeasureError("the inputs of a line fit do not differ")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(inputs, outputs)) / spread
+    return slope, mean_y - slope * mean_x
+
+
 def first_settled_cycle(steps, reference, tolerance, ready=None):
     """Index of the first step from which every later step is within tolerance of its reference.
 

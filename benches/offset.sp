@@ -2,6 +2,13 @@
 .param fastsel=1
 .include open_loop.spice
 
+* Differential unity feedback closed at DC by a short across each 10 MOhm.
+* Without it the operating point of some mismatch samples fell back to
+* ngspice's transient search and stopped with the 1 F coupled nodes where they
+* started.
+VFBP outp fbn 0
+VFBN outn fbp 0
+
 .control
 op
 let vos_mv = 1000*(v(outp)-v(outn))

@@ -36,15 +36,25 @@ RSN  sumn vcm  1g
 * ------------------------------------------------------------------------------
 * Unity feedback for DC only, differential drive for AC
 * ------------------------------------------------------------------------------
-* 10 MOhm with 1 F puts the loop's break near 16 nHz. With 1 GOhm the operating
-* point at ss_hot converged falsely, with the inputs 0.56 V below the outputs.
-RFP  outp vin  10meg
-RFN  outn vip  10meg
-CACP vip  acp  1
-CACN vin  acn  1
+* The inputs sit at vcm, as the summing nodes do in the integrator, and carry
+* only the differential part of the feedback and of the drive. 10 MOhm with 1 F
+* puts the differential loop's break near 16 nHz. When the inputs followed the
+* outputs through these resistors the operating point converged falsely at
+* ss_hot (1 GOhm), and at ff_hot in slow mode ngspice's transient search left
+* the 1 F coupled inputs where they started.
+RFP  outp fbn  10meg
+RFN  outn fbp  10meg
+CACP fbp  acp  1
+CACN fbn  acn  1
 VACP acp  0    dc 0 ac 0.5
 EACN acn  0    acp 0 -1
-.nodeset v(outp)={0.6*vdd} v(outn)={0.6*vdd} v(vip)={0.6*vdd} v(vin)={0.6*vdd}
+BVIP vip  0    v = v(vcm) + 0.5*(v(fbp) - v(fbn))
+BVIN vin  0    v = v(vcm) - 0.5*(v(fbp) - v(fbn))
+.nodeset v(outp)={0.6*vdd} v(outn)={0.6*vdd}
+* The bias_ok detector holds a latch; starting it at its enabled state keeps
+* the operating point search out of ngspice's transient fallback.
+.nodeset v(xbias.ok)={vdd} v(xbias.okb)=0 v(xbias.okd)={vdd} v(xbias.okdb)=0 v(xbias.delay)={vdd}
+.nodeset v(bias_ok)={vdd} v(xbias.boost)=0 v(xbias.charge)=0 v(xbias.chargeb)={vdd}
 
 * ------------------------------------------------------------------------------
 * Mirror path alone: a second output stage with its outputs held

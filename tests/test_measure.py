@@ -315,3 +315,25 @@ def test_missing_raw_or_no_noise_fails(tmp_path):
         measure.noise_shares({"m.xa": 0.0})
     with pytest.raises(measure.MeasureError):
         measure.noise_shares({})
+
+
+# ------------------------------------------------------------------------------
+# Line fit
+# ------------------------------------------------------------------------------
+
+def test_line_fit_known_answer():
+    slope, offset = measure.line_fit([0.4, -0.4, 0.4, -0.4], [0.203, -0.197, 0.203, -0.197])
+    assert slope == pytest.approx(0.5)
+    assert offset == pytest.approx(0.003)
+    slope, offset = measure.line_fit([-0.4, 0.4], [0.197, -0.203])
+    assert slope == pytest.approx(-0.5)
+    assert offset == pytest.approx(-0.003)
+
+
+def test_line_fit_without_spread_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.line_fit([0.4, 0.4, 0.4], [0.2, 0.2, 0.2])
+    with pytest.raises(measure.MeasureError):
+        measure.line_fit([0.4], [0.2])
+    with pytest.raises(measure.MeasureError):
+        measure.line_fit([0.4, -0.4], [0.2])

@@ -1,0 +1,187 @@
+=====================
+Cisora design review
+=====================
+
+This is the project's own review table. The first part takes each finding of
+the plan's review (Design review of the architecture) in turn: the failing
+case, its severity, the fix in the circuit, logic or benches, and the bench,
+row or run that covers it. The second part holds the cases of a second review
+of the plan that held for the plan, with what was simulated to show them.
+
+Every figure below comes from the schematic (kind models: no block is drawn
+yet) and names its run. "Full run" means ``signoff run signoff/cisora.toml``
+on the commit that carries this file, every corner of the configuration
+(tt, ss_cold, ss_hot, ff_cold, ff_hot) and its fixed-seed mismatch samples at
+tt. Nothing here was run on an extracted netlist: the drawn core, the model
+and the sequencer's OpenROAD flow are not built, and every part that belongs
+to them is on signoff/pending.
+
+Findings of the plan's review
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 30 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Bench, row or run
+   * - 1
+     - ss_cold at 1.62 V: PMOS thresholds near 1.15 V leave a PMOS input
+       pair's tail and the stack under o1 without headroom; gain and settling
+       fail.
+     - high
+     - NMOS input pair with one common mode vcm of about 0.6 vdd; short-L
+       pull-ups so o1 sits near 0.6 V; cmfb1 from short-L PMOS pairs.
+     - Rows headroom_fast and headroom_slow (smallest Vds minus Vdsat over
+       the core, at least 50 mV, every corner); gain_fast, gain_slow,
+       settle_fast and settle_slow at ss_cold. Full run.
+   * - 2
+     - ss_cold: transmission gates near mid-rail are off without a boosted
+       gate; a tt-sized gate loses 18 % of the sample.
+     - high
+     - Every switch is a transmission gate whose NMOS gate is bootstrapped to
+       its reference terminal plus vdd; sized at ss_cold.
+     - Row switch_ron_c (bench switches: each switch's Ron times its
+       capacitor, from the gds of both devices in the middle of each on
+       interval, whole circuit, ss_cold); integrate with 0.8 V, 0.1 V and
+       10 mV inputs at every corner. Full run.
+   * - 3
+     - Any corner with mismatch: a reset that holds an open-loop amplifier
+       against preset switches saturates it and presets Ci up to 1 V off.
+     - high
+     - One common mode for input and output; rst shorts each Ci with the
+       amplifier in unity gain; preset acts on the CM loops' control nodes
+       only.
+     - Row wake_fast_mismatch (10 samples); the wake figures compare each
+       case's first sample with the same instance's later steps, and count a
+       sample only while ready is high. Full run.
+   * - 4
+     - A mirror carrying most of the pull-down makes the second stage
+       non-inverting for common mode, and Cc closes a positive CM loop that a
+       broken-loop margin cannot see.
+     - high
+     - The mirror carries about 15 % of the quiescent pull-down current (at
+       most one fifth, see case 5 below); cmfb2's pull-downs carry the rest.
+     - Rows cm_step_fast and cm_step_slow (all loops closed, every corner),
+       cm_step_fast_mismatch (10 samples), mirror_share_fast,
+       mirror_share_slow and mirror_share_fast_mismatch. Full run.
+   * - 5
+     - C1 near 0.8 pF puts p2 near 22 MHz: about 50 degrees of margin at tt
+       and 46 at ff_cold with the MIM low.
+     - high
+     - Triode Rz whose gate vrz comes from a replica, putting the zero near
+       p2 in both modes; vrz servoed to the rail at ff_hot (design notes,
+       1.3).
+     - Rows pm_fast and pm_slow at every corner, ff_cold included. Full run,
+       schematic only; the extracted core is not drawn yet (pending).
+   * - 6
+     - ff_hot power-down: the reference keeps 10 uA flowing into iref.
+     - high
+     - The bench's reference is a PMOS leg from vdd, counted in idd; a series
+       switch opens the diode path in power-down so iref rises to vdd.
+       The amplifier's o1 nodes are clamped to vdd in power-down (design
+       notes, 1.2).
+     - Row powerdown at ff_hot, printing idd_ua and iref_v. The planted case
+       with the switch held closed is not built yet (pending, faults).
+   * - 7
+     - ss_cold, slow mode: a hold of N = 0 was shorter than the bias start
+       and the loops' settling.
+     - high
+     - One falling-edge synchroniser flop; one counted rising edge in both
+       modes (the plan had two in fast mode; design notes, 1.7); release on
+       the next falling edge.
+     - wake_fast and wake_slow at every corner, ss_cold included, with the
+       worst and best alignment of en; each case prints release_tail_pct,
+       the first stage's tail current when ready rises in percent of its
+       settled value. Full run.
+   * - 8
+     - A change of fast reached the bias before the sequencer saw it.
+     - medium
+     - The sequencer takes fast on its synchroniser edge, drives mode itself
+       and on a change drops ready, raises rst and preset and runs the new
+       hold.
+     - A mode-change case in wake_fast (slow to fast) and wake_slow (fast to
+       slow); the Icarus bench (row seq_bench) checks at every event that
+       mode never changes while ready is high.
+   * - 9
+     - Supply ramp with en high: flops power up in any state, so ready can
+       be high with no bias.
+     - medium
+     - bias_en follows en; every other output is reset while en or bias_ok
+       is low.
+     - Row seq_reset (Icarus bench starting with en high and every flop
+       unknown); startup prints ready_early_us, the time ready is high while
+       a bias probe is under 95 % of its final value; wake_fast and
+       wake_slow start with a supply ramp with en high.
+   * - 10
+     - The startup row could give a negative figure when timed from a
+       ramp's start.
+     - medium
+     - start_us is the worst of an en step (timed from en) and ramps of
+       100 ns, 10 us and 100 us with en high (timed from the ramp's end).
+     - Row startup at every corner. Full run.
+   * - 11
+     - Flicker noise of the folding devices was not budgeted.
+     - medium
+     - Input pair at L = 1.5 um, PMOS folding sources and NMOS sinks at
+       L = 2 um.
+     - Rows noise_fast and noise_slow (stretch) at every corner; the benches
+       print the eight largest shares of the output noise power at 100 kHz.
+       Slow mode misses the stretch limit (see the results table in the
+       README).
+   * - 12
+     - The nonlinear mirror's internal node puts a pole inside the loop.
+     - medium
+     - Mirror current gain of at most 3 with a wide diode device.
+     - ac_fast and ac_slow print mirror_pole_mhz at every corner, ff_cold
+       included. Full run.
+
+Cases of the second review
+==========================
+
+Each case below held for the plan as it was written. The line under each
+says what was simulated and what was done.
+
+1. **Reset switches start without bootstrap charge.** rst was high for the
+   whole of power-down, so the reset switches' bootstrap capacitors were
+   never refreshed and both devices could be off at ss_cold. The sequencer
+   keeps rst low until bias_ok rises, and the reset drive is gated by en, so
+   the capacitors charge in power-down and during the bias start. wake_fast
+   and wake_slow start with a supply ramp with en high, the bootstrap
+   capacitors and the outputs at 0 V; the reset switches' Ron times Ci is in
+   row switch_ron_c (3.1 ns at ss_cold, bench switches, schematic).
+
+2. **Waiting for bias_ok moved the wake-up past four cycles at an alignment
+   the bench skipped.** With two counted edges in fast mode, a bias_ok that
+   rises just after a falling edge costs a whole cycle. Fast mode now counts
+   one rising edge, and the bench wake_align steps en over a whole clock
+   period in eighths, after 1 us of power-down each, at every corner (row
+   wake_fast_alignment, at most 4 cycles). The Icarus bench sweeps en over 16
+   alignments in both modes.
+
+3. **Preset disabled both CM loops until the first sample.** preset is
+   released at the first counted rising edge while rst stays high; cmfb1's
+   sinks reach three times their nominal current (design notes, 1.1); the
+   wake benches' power-up case starts with the outputs at 0 V.
+
+4. **bias_ok reset the mode, which could restart the wake-up for ever.** mode
+   has no reset: it follows fast while en is low and afterwards changes only
+   on the falling edge; bias_ok low restarts only the hold. The Icarus bench
+   has cases that drop bias_ok during and after the hold in both modes.
+
+5. **A mirror share of one third cancels the second stage's CM inversion.**
+   The mirror carries about 15 % of the quiescent pull-down current. Rows
+   mirror_share_fast and mirror_share_slow hold it to at most 20 % at every
+   corner and mirror_share_fast_mismatch in 10 mismatch samples; the CM step
+   runs with 10 mismatch samples in row cm_step_fast_mismatch.
+
+6. **The permitted input common mode takes the tail's headroom at
+   ss_cold.** Row settle_fast_input_cm runs fast settling at ss_cold with the
+   input common mode at vcm - 0.1 V and vcm + 0.1 V, after 12 more cycles of
+   zero input so that charge carried onto Ci has built up. It was met at
+   114 ns to 123 ns against 200 ns (signoff sim, schematic), so the input
+   pair and tail were left as they are. The summing-node voltages themselves
+   were not printed in that run.
