@@ -39,6 +39,9 @@ VB4   bound_4    0 pwl(0 0 47.145u 0 47.146u 1)
 VB5   bound_5    0 pwl(0 0 56.270u 0 56.271u 1)
 VB6   bound_6    0 pwl(0 0 65.395u 0 65.396u 1)
 
+* The figures compare steps to a 0.1 % band (0.2 mV on 0.2 V), so the default reltol of 1e-3
+* leaves step-to-step noise of about 0.5 mV; 1e-4 keeps it well inside the band.
+.option reltol=1e-4
 .tran 2n 74.39u
 .control
 set wr_singlescale

@@ -33,6 +33,9 @@ VEC   event_c    0 pwl(0 0 22.48u 0 22.481u 1)
 VBC   bound_c    0 pwl(0 0 31.2u 0 31.201u 1)
 VEE   event_e    0 pwl(0 0 52.25u 0 52.251u 1)
 
+* The figures compare steps to a 0.1 % band (0.2 mV on 0.2 V), so the default reltol of 1e-3
+* leaves step-to-step noise of about 0.5 mV; 1e-4 keeps it well inside the band.
+.option reltol=1e-4
 .tran 2n 61u
 .control
 set wr_singlescale

@@ -33,6 +33,9 @@ VEC   event_c    0 pwl(0 0 81.95u 0 81.951u 1)
 VBC   bound_c    0 pwl(0 0 114.2u 0 114.201u 1)
 VED   event_d    0 pwl(0 0 128.25u 0 128.251u 1)
 
+* The figures compare steps to a 0.1 % band (0.2 mV on 0.2 V), so the default reltol of 1e-3
+* leaves step-to-step noise of about 0.5 mV; 1e-4 keeps it well inside the band.
+.option reltol=1e-4
 .tran 5n 162.5u
 .control
 set wr_singlescale

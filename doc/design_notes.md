@@ -44,7 +44,7 @@ A deck with three copies of the amplifier, one for each loop break, did not conv
 
 ### 2.3 Whole-circuit transients ran at 17 s per microsecond
 
-The first phase generator made its 2.5 ns and 5 ns delays from chains of 34 kit delay cells, each a few hundred picoseconds. Every clock edge then rippled through about 140 transistor stages, and the settling bench took 135 s for 8.1 us. Each delay is now two kit inverters, each loading a MIM unit, followed by a buffer, and the run took 39 s. With a code model in the deck ngspice also tightens trtol from 7 to 1, so the configuration sets xtrtol back to 7, and the whole-circuit decks limit their step to 2 ns (5 ns for power and the slow wake-up). The settling figure moved by less than 0.5 % between 1 ns and 5 ns steps.
+The first phase generator made its 2.5 ns and 5 ns delays from chains of 34 kit delay cells, each a few hundred picoseconds. Every clock edge then rippled through about 140 transistor stages, and the settling bench took 135 s for 8.1 us. Each delay is now two kit inverters, each loading a MIM unit, followed by a buffer, and the run took 39 s. With a code model in the deck ngspice also tightens trtol from 7 to 1, so the configuration sets xtrtol back to 7, and the whole-circuit decks limit their step to 2 ns (5 ns for power and the slow wake-up). The settling figure moved by less than 0.5 % between 1 ns and 5 ns steps. The start-up bench, which reads only bias currents, runs at a 10 ns step: at tt it took 149 s instead of 364 s at 2 ns, and start_us moved from 0.400 us to 0.423 us, against a limit of 2 us.
 
 ### 2.4 One sequencer instance a deck
 
@@ -69,3 +69,27 @@ The open-loop benches close the amplifier's DC loop through 1 GOhm from each out
 ### 2.9 Input pins read as the sampled input
 
 The whole-circuit decks first wrote the input as the difference of the pin voltages, which carry the switches' kick-back through the 500 Ohm source. Read 2 ns before a phase, it moved by up to 1 mV, a quarter of the 0.1 % band, so the wake figure at ff_cold marked settled samples as unsettled and read 9 cycles. The decks now write the source's own value, in_diff, which is also what a user applies.
+
+### 2.10 Bias latches left open by the operating point
+
+At ff_hot the open-loop benches reached their operating point only through ngspice's transient fallback, which was slow and could leave the bias generator's bias_ok and speed latches between states. The open-loop decks now give nodesets for the latch nodes at their running states (bias_ok high, no boost, no charge) and for the outputs at 0.6 vdd. No corner of the full run needed the fallback afterwards.
+
+### 2.11 Open-loop inputs taken from the outputs alone
+
+The open-loop benches first returned each output to the opposite input through the DC feedback resistor, so the input common mode followed the outputs' common mode rather than vcm. The inputs are now vcm plus and minus half the fed-back difference, made by behavioural sources in the bench only, so the pair sees the common mode that the integrator gives it.
+
+### 2.12 Offset samples stopped in the transient fallback
+
+The offset bench first closed the amplifier through the same 10 MOhm and 1 F as the gain bench. The operating point of some mismatch samples fell back to ngspice's transient search, which stopped with the 1 F coupled nodes where they started, and read hundreds of millivolts. Each feedback resistor now has a 0 V source across it, so the loop is closed at DC by a short and the output difference is the input-referred offset. The 30 mismatch samples at tt read -2.4 mV to 4.0 mV (sigma 1.64 mV, signoff sim, schematic).
+
+### 2.13 Mismatch offset read as an unsettled wake-up
+
+With mismatch the integrator's steps are not exactly the input times the nominal gain, because the offset adds to every step. The wake figures took each expected step as the input times the mean gain of the last four cycles. They now fit a line (slope and offset) through the last four cycles' inputs and steps, so a mismatch sample is compared with itself.
+
+### 2.14 Simulator error larger than the 0.1 % band
+
+With mismatch the wake_fast figure of one sample moved between 2.5 and 6 cycles, because successive settled steps differed by about 0.5 mV against a band of 0.2 mV. With reltol at its default of 1e-3 the simulator's own step-to-step error is of that size. The decks that compare steps to the 0.1 % band (integrate, settle, wake and wake_align) set reltol to 1e-4; the same sample then read 2 to 2.5 cycles in all its cases, and the run took about 20 % longer.
+
+### 2.15 First step after release off by a few millivolts with mismatch
+
+With reltol at 1e-4, the wake_fast mismatch run (10 samples at tt, signoff sim, schematic) read 2.48 cycles in six samples and 3.48 cycles in four. In those four, the first step after the release of rst differs from the instance's later steps by 0.25 mV to 3.2 mV, while every later step lies within 0.005 mV of its line. The error appears once, in the step that contains the opening of the reset switches, so it is a one-time charge on Ci rather than slow settling; the likely cause is the mismatched charge injection of the reset switches, which was not isolated. The figure counts that sample as unsettled, and the row is met at 3.48 cycles against 4.
