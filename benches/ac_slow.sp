@@ -21,7 +21,7 @@ let mirror_share_pct = 100*@m.xota.xcore.x2.xmma.msky130_fd_pr__nfet_01v8[id]/(@
 print mirror_share_pct
 let mirror_share_pct = 100*@m.xota.xcore.x2.xmmb.msky130_fd_pr__nfet_01v8[id]/(@m.xota.xcore.x2.xmmb.msky130_fd_pr__nfet_01v8[id]+@m.xota.xcore.x2.xmdb.msky130_fd_pr__nfet_01v8[id])
 print mirror_share_pct
-ac dec 40 1 1g
+ac dec 40 1 10g
 let gain_mag   = db(v(outp)-v(outn))
 let gain_phase = 180/pi*cph(v(outp)-v(outn))
 let mirror_mag = db(i(vhp))

@@ -28,7 +28,7 @@ XNBP  vbp         vbn      vss         vss  sky130_fd_pr__nfet_01v8 w=10  l=2   
 XNPC  vbpc        vbn      vss         vss  sky130_fd_pr__nfet_01v8 w=2.4 l=2    ad=0.7   as=0.7   pd=5.38   ps=5.38   $ 2 uA
 XNR1  vref1       vbn      vss         vss  sky130_fd_pr__nfet_01v8 w=10  l=2    ad=2.9   as=2.9   pd=20.58  ps=20.58  $ 10 uA
 XNRC  vref1_copy  vbn      vss         vss  sky130_fd_pr__nfet_01v8 w=12  l=2    ad=3.48  as=3.48  pd=24.58  ps=24.58  $ 10 uA plus the 2 uA of the rz replica
-XNTR  vtri        vbn      vss         vss  sky130_fd_pr__nfet_01v8 w=5.4 l=2    ad=1.57  as=1.57  pd=11.38  ps=11.38  $ 5 uA, the target for half of the mirror copy
+XNTR  vtri        vbn      vss         vss  sky130_fd_pr__nfet_01v8 w=4.2 l=2    ad=1.22  as=1.22  pd=8.98   ps=8.98   $ 3.9 uA, the target for half of the mirror copy: 13 % share at tt
 XNDT  detect      vbn      vss         vss  sky130_fd_pr__nfet_01v8 w=2.2 l=2    ad=0.64  as=0.64  pd=4.98   ps=4.98   $ 1.8 uA, 90 % of XPDT
 
 XPBP  vbp         vbp      vdd         vdd  sky130_fd_pr__pfet_01v8 w=20  l=2    ad=5.8   as=5.8   pd=40.58  ps=40.58  $ folding-source density, 0.5 uA/um
@@ -66,7 +66,7 @@ XCRZ  rz_sense    vss      sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF dominan
 * the 2 pF there is the only slow pole and no Miller capacitor is needed.
 XRC   mirror_gate vtri     mirror_trip vss  sky130_fd_pr__nfet_01v8 w=3.2 l=0.5  ad=0.93  as=0.93  pd=6.98   ps=6.98   $ 1/5 of the common-gate device
 XRT   mirror_trip mirror_gate vss      vss  sky130_fd_pr__nfet_01v8 w=0.8 l=0.5  ad=0.23  as=0.23  pd=2.18   ps=2.18   $ 1/5 of the triode device
-XRM   mirror_out  mirror_gate vss      vss  sky130_fd_pr__nfet_01v8 w=0.8 l=0.5  ad=0.23  as=0.23  pd=2.18   ps=2.18   $ 1/5 of the mirror device, held at 10 uA
+XRM   mirror_out  mirror_gate vss      vss  sky130_fd_pr__nfet_01v8 w=0.8 l=0.5  ad=0.23  as=0.23  pd=2.18   ps=2.18   $ 1/5 of the mirror device, held at 7.8 uA
 XPM1  mirror_out  mirror_out vdd       vdd  sky130_fd_pr__pfet_01v8 w=2   l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58   $ four units hold mirror_out near 0.7 V
 XPM2  mirror_out  mirror_out vdd       vdd  sky130_fd_pr__pfet_01v8 w=2   l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58
 XPM3  mirror_out  mirror_out vdd       vdd  sky130_fd_pr__pfet_01v8 w=2   l=1    ad=0.58  as=0.58  pd=4.58   ps=4.58

@@ -16,7 +16,7 @@ XMPB outn o1n vdd  vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 ad=34.8 as=34.8 pd=2
 XMSA gatep o1n vdd   vdd sky130_fd_pr__pfet_01v8 w=10  l=0.25 ad=2.9  as=2.9  pd=20.58  ps=20.58  $ 1/12 of the pull-up, 25 uA
 XMCA gatep vtri trip vss sky130_fd_pr__nfet_01v8 w=16  l=0.5  ad=4.64 as=4.64 pd=32.58  ps=32.58  $ wide, so the mirror node has low impedance
 XMTA trip  gatep vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58   ps=8.58   $ triode mirror device, same beta as XMMA
-XMMA outp  gatep vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58   ps=8.58   $ 50 uA quiescent, grows as the square in slew
+XMMA outp  gatep vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd=8.58   ps=8.58   $ 39 uA quiescent, grows as the square in slew
 
 XMSB gaten o1p vdd   vdd sky130_fd_pr__pfet_01v8 w=10  l=0.25 ad=2.9  as=2.9  pd=20.58  ps=20.58  $ matched to XMSA
 XMCB gaten vtri trin vss sky130_fd_pr__nfet_01v8 w=16  l=0.5  ad=4.64 as=4.64 pd=32.58  ps=32.58  $ matched to XMCA
@@ -26,7 +26,7 @@ XMMB outn  gaten vss vss sky130_fd_pr__nfet_01v8 w=4   l=0.5  ad=1.16 as=1.16 pd
 * ------------------------------------------------------------------------------
 * Common-mode pull-downs from cmfb2
 * ------------------------------------------------------------------------------
-XMDA outp vc2 vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 250 uA, five sixths of the pull-down
+XMDA outp vc2 vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 260 uA, seven eighths of the pull-down
 XMDB outn vc2 vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ matched to XMDA
 
 * ------------------------------------------------------------------------------

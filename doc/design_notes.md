@@ -32,6 +32,10 @@ A 0.15 um PMOS leaks about 50 nA per um at ff_hot, and the kit's dlygate4sd3 del
 
 The architecture counts two rising edges in fast mode. The sequencer is held in reset until bias_ok rises, so a bias start-up that ends just after a falling edge waits a whole cycle for the synchroniser, and with two counted edges the wake-up could take more than four cycles. Both modes count one rising edge, and the wake_align bench steps en over a whole clock period in eighths. The reset switches stay open until bias_ok rises, so their bootstrap capacitors charge while the bias starts.
 
+### 1.8 Mirror share close to one fifth in slow mode at ff_hot
+
+The triode bias loop first held the mirror replica at 10 uA, which put the mirror at 15 % of the quiescent pull-down current at tt and 19.6 % in slow mode at ff_hot. Ten mismatch samples at tt spread the fast-mode share from 13.7 % to 18.1 %, so a mismatched instance at ff_hot could pass one fifth, where the second stage's common-mode gain starts to lose its sign. The replica target was lowered to 3.9 uA (XNTR, 4.2 um). With signoff sim on the schematic the share then read 12.8 % (fast) and 13.6 % (slow) at tt and 15.2 % in slow mode at ff_hot, and fast settling at ss_hot moved from 165 ns to 162 ns. The mirror's pole at tt moved to about 1 GHz, past the end of the ac sweep, so the ac benches now sweep to 10 GHz.
+
 ## 2 Benches and simulation
 
 ### 2.1 Loop break by inductor gave a false operating point
