@@ -10,7 +10,7 @@ of the plan that held for the plan, with what was simulated to show them.
 
 Every figure below comes from the schematic (kind models: no block is drawn
 yet) and names its run. "Full run" means ``signoff run signoff/cisora.toml``
-on the commit that carries this file, every corner of the configuration
+on the circuit of commit ff6ec43, every corner of the configuration
 (tt, ss_cold, ss_hot, ff_cold, ff_hot) and its fixed-seed mismatch samples at
 tt. Nothing here was run on an extracted netlist: the drawn core, the model
 and the sequencer's OpenROAD flow are not built, and every part that belongs
@@ -63,8 +63,9 @@ Findings of the plan's review
        non-inverting for common mode, and Cc closes a positive CM loop that a
        broken-loop margin cannot see.
      - high
-     - The mirror carries about 15 % of the quiescent pull-down current (at
-       most one fifth, see case 5 below); cmfb2's pull-downs carry the rest.
+     - The mirror carries 12.8 % of the quiescent pull-down current at tt
+       and at most 15.5 % at any corner (at most one fifth, see case 5
+       below); cmfb2's pull-downs carry the rest.
      - Rows cm_step_fast and cm_step_slow (all loops closed, every corner),
        cm_step_fast_mismatch (10 samples), mirror_share_fast,
        mirror_share_slow and mirror_share_fast_mismatch. Full run.
@@ -152,7 +153,7 @@ says what was simulated and what was done.
    the capacitors charge in power-down and during the bias start. wake_fast
    and wake_slow start with a supply ramp with en high, the bootstrap
    capacitors and the outputs at 0 V; the reset switches' Ron times Ci is in
-   row switch_ron_c (3.1 ns at ss_cold, bench switches, schematic).
+   row switch_ron_c (3.12 ns at ss_cold, full run).
 
 2. **Waiting for bias_ok moved the wake-up past four cycles at an alignment
    the bench skipped.** With two counted edges in fast mode, a bias_ok that
@@ -173,15 +174,21 @@ says what was simulated and what was done.
    has cases that drop bias_ok during and after the hold in both modes.
 
 5. **A mirror share of one third cancels the second stage's CM inversion.**
-   The mirror carries about 15 % of the quiescent pull-down current. Rows
-   mirror_share_fast and mirror_share_slow hold it to at most 20 % at every
-   corner and mirror_share_fast_mismatch in 10 mismatch samples; the CM step
-   runs with 10 mismatch samples in row cm_step_fast_mismatch.
+   The first circuit put the mirror at 15 % at tt and 19.6 % in slow mode
+   at ff_hot, with a spread of 13.7 % to 18.1 % over 10 mismatch samples at
+   tt, so a mismatched instance at ff_hot could pass one fifth. The triode
+   bias loop's target was lowered (design notes, 1.8), and the full run read
+   12.8 % at tt, at most 15.5 % at any corner and 11.6 % to 14.5 % over the
+   mismatch samples. Rows mirror_share_fast and mirror_share_slow hold the
+   share to at most 20 % at every corner, mirror_share_fast_mismatch in 10
+   mismatch samples, and the CM step runs with 10 mismatch samples in row
+   cm_step_fast_mismatch (6.3 % overshoot at most).
 
 6. **The permitted input common mode takes the tail's headroom at
    ss_cold.** Row settle_fast_input_cm runs fast settling at ss_cold with the
    input common mode at vcm - 0.1 V and vcm + 0.1 V, after 12 more cycles of
-   zero input so that charge carried onto Ci has built up. It was met at
-   114 ns to 123 ns against 200 ns (signoff sim, schematic), so the input
-   pair and tail were left as they are. The summing-node voltages themselves
-   were not printed in that run.
+   zero input so that charge carried onto Ci has built up. The full run read
+   110.7 ns to 120.5 ns against 200 ns at ss_cold, so the input pair and
+   tail were left as they are. The row was then extended to ss_hot, where
+   signoff sim of the same circuit read 156.7 ns to 167.6 ns. The
+   summing-node voltages themselves were not printed in these runs.

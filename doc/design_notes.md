@@ -94,6 +94,6 @@ With mismatch the integrator's steps are not exactly the input times the nominal
 
 With mismatch the wake_fast figure of one sample moved between 2.5 and 6 cycles, because successive settled steps differed by about 0.5 mV against a band of 0.2 mV. With reltol at its default of 1e-3 the simulator's own step-to-step error is of that size. The decks that compare steps to the 0.1 % band (integrate, settle, wake and wake_align) set reltol to 1e-4; the same sample then read 2 to 2.5 cycles in all its cases, and the run took about 20 % longer.
 
-### 2.15 First step after release off by a few millivolts with mismatch
+### 2.15 First step after release off by a few millivolts
 
-With reltol at 1e-4, the wake_fast mismatch run (10 samples at tt, signoff sim, schematic) read 2.48 cycles in six samples and 3.48 cycles in four. In those four, the first step after the release of rst differs from the instance's later steps by 0.25 mV to 3.2 mV, while every later step lies within 0.005 mV of its line. The error appears once, in the step that contains the opening of the reset switches, so it is a one-time charge on Ci rather than slow settling; the likely cause is the mismatched charge injection of the reset switches, which was not isolated. The figure counts that sample as unsettled, and the row is met at 3.48 cycles against 4.
+With reltol at 1e-4, the wake_fast mismatch run (10 samples at tt, signoff sim, schematic) read 2.48 cycles in six samples and 3.48 cycles in four. In those four, the first step after the release of rst differs from the instance's later steps by 0.25 mV to 3.2 mV, while every later step lies within 0.005 mV of its line. Without mismatch the same happens at ss_hot: in the full run of commit ff6ec43 the first step was off by 0.23 mV to 0.94 mV in several cases of wake_fast and wake_align, so the worst case read 3.48 cycles there. The error appears once, in the step that follows the opening of the reset switches, and that step is flat for its last 200 ns, so it is a one-time charge on Ci rather than slow settling. The reset switches open about 10 ns before phi2e rises at ss_hot (run of the wake_fast deck with the phase and reset nodes written out), so no sampled charge is lost through them. The cause was not isolated; the figure counts the sample as unsettled, and the rows are met at 3.48 cycles against 4.
