@@ -151,11 +151,15 @@ def phases(table):
     return windows
 
 
+def logic_level(table):
+    """Half the clock's high level: the threshold at which ready is read."""
+    return max(column(table, "clk")) / 2
+
+
 def require_ready(table, start, stop):
     times, ready = column(table, "time"), column(table, "ready")
-    level = max(column(table, "clk")) / 2
     for when in (start, stop):
-        if value_at(times, ready, when) < level:
+        if value_at(times, ready, when) < logic_level(table):
             raise MeasureError(f"ready is low at {when * 1e6:.3f} us, inside a measured cycle")
 
 
@@ -242,8 +246,7 @@ def wake(folder):
             raise MeasureError(f"{name} is followed by only {len(chosen)} cycles")
         period = ends[-1] - ends[-2]
         reference = reference_steps(chosen)
-        level = max(column(table, "clk")) / 2
-        ready = [value_at(times, column(table, "ready"), end - SAMPLE_MARGIN) > level for end in ends]
+        ready = [value_at(times, column(table, "ready"), end - SAMPLE_MARGIN) > logic_level(table) for end in ends]
         first = first_settled_cycle([step for _, step in chosen], reference, SETTLE_BAND * max(map(abs, reference)),
                                     ready)
         report("wake_cycles", (ends[first] - begin) / period)
@@ -253,8 +256,7 @@ def wake(folder):
 def release_share(table, begin, end):
     """Tail current when ready first rises after begin, in percent of its value at end."""
     times, ready, tail = column(table, "time"), column(table, "ready"), column(table, "tail")
-    level = max(column(table, "clk")) / 2
-    rises = [when for when in crossings(times, ready, level, True) if begin < when < end]
+    rises = [when for when in crossings(times, ready, logic_level(table), True) if begin < when < end]
     if not rises:
         raise MeasureError(f"ready does not rise between {begin * 1e6:.3f} and {end * 1e6:.3f} us")
     final = value_at(times, tail, end)

@@ -106,13 +106,17 @@ def settling_time(times, values, start, stop, band):
     return last_out - start
 
 
-def clock_edges(table, name="clk", threshold=None):
-    """(rising, falling) edge times of a clock column, at half its swing unless a threshold is given."""
-    times, values = column(table, "time"), column(table, name)
-    level = threshold if threshold is not None else (max(values) + min(values)) / 2
+def edges(times, values, name, threshold=None):
+    """(rising, falling) edge times of a logic waveform, at half its swing unless a threshold is given."""
     if max(values) - min(values) < 0.5:
         raise MeasureError(f"{name} does not toggle")
+    level = threshold if threshold is not None else (max(values) + min(values)) / 2
     return crossings(times, values, level, True), crossings(times, values, level, False)
+
+
+def clock_edges(table, name="clk", threshold=None):
+    """(rising, falling) edge times of a clock column, at half its swing unless a threshold is given."""
+    return edges(column(table, "time"), column(table, name), name, threshold)
 
 
 # ------------------------------------------------------------------------------
@@ -209,11 +213,7 @@ def on_time_constants(times, phase, conductance, capacitance):
         raise MeasureError("the phase and the conductance need one value at each time")
     if capacitance <= 0:
         raise MeasureError("the capacitance must be positive")
-    if max(phase) - min(phase) < 0.5:
-        raise MeasureError("the phase does not toggle")
-    level = (max(phase) + min(phase)) / 2
-    rises = crossings(times, phase, level, True)
-    falls = crossings(times, phase, level, False)
+    rises, falls = edges(times, phase, "the phase")
     constants = []
     for rise in rises:
         later = [fall for fall in falls if fall > rise]
