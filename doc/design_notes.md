@@ -34,7 +34,11 @@ The architecture counts two rising edges in fast mode. The sequencer is held in 
 
 ### 1.8 Mirror share close to one fifth in slow mode at ff_hot
 
-The triode bias loop first held the mirror replica at 10 uA, which put the mirror at 15 % of the quiescent pull-down current at tt and 19.6 % in slow mode at ff_hot. Ten mismatch samples at tt spread the fast-mode share from 13.7 % to 18.1 %, so a mismatched instance at ff_hot could pass one fifth, where the second stage's common-mode gain starts to lose its sign. The replica target was lowered to 3.9 uA (XNTR, 4.2 um). With signoff sim on the schematic the share then read 12.8 % (fast) and 13.6 % (slow) at tt and 15.2 % in slow mode at ff_hot, and fast settling at ss_hot moved from 165 ns to 162 ns. The mirror's pole at tt moved to about 1 GHz, past the end of the ac sweep, so the ac benches now sweep to 10 GHz.
+The triode bias loop first held the mirror replica at 10 uA, which put the mirror at 15 % of the quiescent pull-down current at tt and 19.6 % in slow mode at ff_hot. Ten mismatch samples at tt spread the fast-mode share from 13.7 % to 18.1 %, so a mismatched instance at ff_hot could pass one fifth, where the second stage's common-mode gain starts to lose its sign. The replica target was lowered to 3.9 uA (XNTR, 4.2 um). With signoff sim on the schematic the share then read 12.8 % (fast) and 13.6 % (slow) at tt and 15.2 % in slow mode at ff_hot (15.5 % at ff_cold, the worst corner of the full run of ff6ec43), and fast settling at ss_hot moved from 165 ns to 162 ns. The mirror's pole at tt moved to about 1 GHz, past the end of the ac sweep, so the ac benches now sweep to 10 GHz.
+
+### 1.9 Input noise over its stretch limit
+
+The noise benches (.noise at 100 kHz, schematic; full run of ff6ec43 and the CI run of 6b0b803) read 57.2 nV/rtHz in fast mode at tt but 61.7 nV/rtHz at ss_hot, and 69.2 nV/rtHz in slow mode at tt and 77.5 nV/rtHz at ss_hot, against the stretch limit of 60 nV/rtHz. The benches print each device's share of the output noise power. At ss_hot in fast mode the input pair (XM1A, XM1B) gives 50 %, the first stage's cmfb1-driven sinks (XM5A, XM5B) 41 % and the folding sources (XM2A, XM2B) 9 %; in slow mode 45 %, 42 % and 14 %. The cause is the first stage's sizing: the sinks, 18 uA each with room for three times that from cmfb1, add almost as much noise as the input pair, so the pair alone does not set the figure. No resize has been tried yet. The row is a stretch row, which gates nothing, and it stands on the list of open items with these figures. The likely fixes are a longer or lower-current sink with the same range, or a wider input pair at the same current.
 
 ## 2 Benches and simulation
 
