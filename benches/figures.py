@@ -72,8 +72,13 @@ def corner_frequency(frequencies, gain_db, drop=3.0):
     raise MeasureError(f"the response never falls by {drop} dB")
 
 
-def open_loop(folder):
+def operating_point(folder):
     device, margin = smallest_margin(read_margins(folder / "margins.txt"))
+    report("vds_margin_mv", margin * 1e3)
+    print(f"smallest margin in {device}")
+
+
+def open_loop(folder):
     table = read_columns(folder / "ac.txt")
     frequency = column(table, "frequency")
     gain, phase = column(table, "gain_mag"), column(table, "gain_phase")
@@ -82,8 +87,6 @@ def open_loop(folder):
     report("pm_deg", phase_margin(at_unity, phase[0]))
     report("ugb_mhz", unity / 1e6)
     report("mirror_pole_mhz", corner_frequency(frequency, column(table, "mirror_mag")) / 1e6)
-    report("vds_margin_mv", margin * 1e3)
-    print(f"smallest margin in {device}")
 
 
 def common_mode(folder):
@@ -373,6 +376,7 @@ def switches(folder):
 
 COMMANDS = {
     "switches": switches,
+    "op": operating_point,
     "ac": open_loop,
     "cm": common_mode,
     "noise": noise,

@@ -1,9 +1,13 @@
 * ==============================================================================
-* open_loop.spice   amplifier with bias, differential loop open
+* open_loop.spice   amplifier bench with bias, differential loop open
 * ==============================================================================
 
 .include reference.spice
-.include ../cells/ota.spice
+.include ../cells/second_stage.spice
+
+* The including deck places the amplifier between vip, vin, outp and outn,
+* with bias and loops on the nets named here. The drawn core is flat once
+* extracted, so the mirror path below takes second_stage from its schematic.
 
 * ------------------------------------------------------------------------------
 * Supplies and controls
@@ -16,10 +20,9 @@ VPRESET preset  0 0
 XREF    vbench vdd iref bench_reference
 
 * ------------------------------------------------------------------------------
-* Device under test
+* Bias
 * ------------------------------------------------------------------------------
 XBIAS vdd 0 iref bias_en mode vbn vbp vbpc vbnc vref1 vtri vrz vcm bias_ok bias_generator
-XOTA  vdd 0 vip vin outp outn vbn vbp vbpc vbnc vref1 vtri vrz vcm preset bias_en ota
 
 * ------------------------------------------------------------------------------
 * Loads: 20 pF and the phi2 network, Ci in series with Cs to vcm

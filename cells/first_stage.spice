@@ -2,14 +2,14 @@
 * first_stage.spice   folded-cascode first stage, NMOS input
 * ==============================================================================
 
-.subckt first_stage vdd vss vip vin o1p o1n vbn vbp vbpc vbnc vc1
+.subckt first_stage vdd vss vip vin o1p o1n vbn vbp vbpc vbnc vc1 tails
 
 * ------------------------------------------------------------------------------
 * Input pair and tail
 * ------------------------------------------------------------------------------
 XM1A foldp vip  tail vss sky130_fd_pr__nfet_01v8 w=16 l=1.5 ad=4.64  as=4.64  pd=32.58  ps=32.58  $ gm 0.23 mS at 14 uA; long for flicker
 XM1B foldn vin  tail vss sky130_fd_pr__nfet_01v8 w=16 l=1.5 ad=4.64  as=4.64  pd=32.58  ps=32.58  $ matched to XM1A
-XM0  tail  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=28 l=2   ad=8.12  as=8.12  pd=56.58  ps=56.58  $ 28 uA at 1 uA/um, Vdsat under 0.1 V
+XM0  tail  vbn  tails vss sky130_fd_pr__nfet_01v8 w=28 l=2   ad=8.12  as=8.12  pd=56.58  ps=56.58  $ 28 uA at 1 uA/um, Vdsat under 0.1 V
 
 * ------------------------------------------------------------------------------
 * Folding sources and PMOS cascodes
@@ -26,12 +26,5 @@ XM4A o1p   vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22  as=5.22  p
 XM4B o1n   vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 ad=5.22  as=5.22  pd=36.58  ps=36.58  $ matched to XM4A
 XM5A sinkp vc1  vss  vss sky130_fd_pr__nfet_01v8 w=18 l=2   ad=5.22  as=5.22  pd=36.58  ps=36.58  $ 18 uA from cmfb1, 2.7 x its diode; up to 54 uA
 XM5B sinkn vc1  vss  vss sky130_fd_pr__nfet_01v8 w=18 l=2   ad=5.22  as=5.22  pd=36.58  ps=36.58  $ matched to XM5A
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-CWFP foldp vss 10f $ fold to cascode route
-CWFN foldn vss 10f
-CWT  tail  vss 5f
 
 .ends first_stage

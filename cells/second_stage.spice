@@ -50,14 +50,4 @@ XMRB  nulln vrz o1n vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.5
 * ------------------------------------------------------------------------------
 XMKA o1p bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes o1 to vdd in power-down; 0.35 um for leakage
 XMKB o1n bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMKA
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-CWCP nullp vss 40f $ Cc bottom plate to substrate
-CWCN nulln vss 40f
-CWOP outp  vss 20f $ output route
-CWON outn  vss 20f
-CWGP gatep vss 5f
-CWGN gaten vss 5f
-
 .ends second_stage
