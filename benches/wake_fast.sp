@@ -40,10 +40,9 @@ VEE   event_e    0 pwl(0 0 52.25u 0 52.251u 1)
 .control
 set wr_singlescale
 set wr_vecnames
-* the first stage's tail current, to show how far the bias has come at release
-save all @m.xdut.xota.xcore.x1.xm0.msky130_fd_pr__nfet_01v8[id]
 run
-let tail     = @m.xdut.xota.xcore.x1.xm0.msky130_fd_pr__nfet_01v8[id]
+* the first stage's tail current, to show how far the bias has come at release
+let tail     = i(v.xdut.xota.vtail)
 let out_diff = v(outp)-v(outn)
 let in_diff  = v(in_diff)
 let clk      = v(clk)
