@@ -22,7 +22,7 @@ AT := $(if $(TEMP),--at temp=$(TEMP))
 
 include rtl/build.mk
 
-.PHONY: all setup build sim ac wake test unit signoff layout extract model seq clean
+.PHONY: all setup build sim ac wake test unit signoff layout extract picture model seq clean
 
 all: build
 
@@ -65,10 +65,28 @@ test: unit signoff
 	@cat signoff/pending
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+LAYOUT     := build/layout/ota_core.gds
+
+layout:
+	$(PYTHON_EXE) layout/ota_core.py $(LAYOUT)
+
+# Extraction, then the settling and open-loop benches on the extracted core
+extract: layout
+	signoff extract signoff/ota_core.toml ota_core
+	$(MAKE) sim ac
+
+picture: layout
+	$(PYTHON_EXE) layout/render.py $(LAYOUT) doc/ota_core_layout.png
+
+# ------------------------------------------------------------------------------
 # Parts not built yet
 # ------------------------------------------------------------------------------
 
-layout extract model seq:
+model seq:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 2
 
