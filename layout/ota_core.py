@@ -361,8 +361,8 @@ def row_devices(name):
 def tracks_for(name):
     """Track heights over each row's diffusion: net -> [(y, width)], left-side nets."""
     if name == "P1":
-        return {"vdd": [(0.45, 0.5)], "foldp": [(1.5, 0.4)], "foldn": [(2.3, 0.4)],
-                "o1p": [(3.3, 0.4)], "o1n": [(4.1, 0.4)]}
+        return {"vdd": [(0.45, 0.5), (5.0, 0.5)], "foldp": [(1.5, 0.4)], "foldn": [(2.3, 0.4)],
+                "o1p": [(3.5, 0.4)], "o1n": [(6.5, 0.4)]}
     if name in ("N1a", "N1b"):
         return {"foldp": [(1.2, 0.4)], "foldn": [(2.0, 0.4)], "tail": [(4.0, 0.6)]}
     if name == "N0":
@@ -399,7 +399,8 @@ ENDS = {
 }
 
 ROWS = ["P1", "N1a", "N1b", "N0", "N2", "N3", "N4", "P2"]
-TRUNKS = ["vss", "vdd", "o1p", "o1n", "foldp", "tail", "vip", "sinkp", "outp", "gatep"]
+# The vdd rail runs between the two o1 trunks to keep their coupling low.
+TRUNKS = ["vss", "o1p", "vdd", "o1n", "foldp", "tail", "vip", "sinkp", "outp", "gatep"]
 PORT_EDGE = ["vbp", "vbpc", "vbn", "tails", "vbnc", "vc1", "vc2", "vtri", "vrz", "bias_en"]
 
 
@@ -494,10 +495,9 @@ def place_row(row):
     placed[row] = (edge, height)
 
 
-# Rows from the top down; the p-tap ring needs room between the n-wells and
-# the NMOS rows.
-# The p-tap strips between NMOS rows keep every NMOS within the latch-up
-# distance of a substrate tap.
+# Rows from the top down. The ring needs room between the n-wells and the
+# NMOS rows, and a p-tap strip between NMOS rows keeps every NMOS within the
+# latch-up distance of a substrate tap.
 SUBSTRATE_STRIPS = []
 cursor = 0.0
 previous = None
@@ -579,9 +579,9 @@ for (row, net, y, width), xs in sorted(SPANS.items(), key=str):
                 label("met2", net, reach - sign * 0.2, y)
                 labelled = True
         else:
-            at, size_ = trunk
-            reach = at + sign * (size_ / 2 + 0.1)
-            for dx in column(at - size_ / 2 + 0.1, at + size_ / 2 - 0.1, 0.2, 0.4):
+            at, breadth = trunk
+            reach = at + sign * (breadth / 2 + 0.1)
+            for dx in column(at - breadth / 2 + 0.1, at + breadth / 2 - 0.1, 0.2, 0.4):
                 square("via2", dx, y, 0.2)
             trunk_rows[(net, side)].append(y)
         low, high = min(low, reach), max(high, reach)
@@ -595,8 +595,8 @@ for (row, net, y, width), xs in sorted(SPANS.items(), key=str):
             square("via", rx, y, 0.15)
 
 for (net, side), ys in trunk_rows.items():
-    at, size_ = trunk_at(net, side)
-    rect("met3", at - size_ / 2, min(ys) - 0.5, at + size_ / 2, max(ys) + 0.5)
+    at, breadth = trunk_at(net, side)
+    rect("met3", at - breadth / 2, min(ys) - 0.5, at + breadth / 2, max(ys) + 0.5)
     if net in PORTS:
         label("met3", net, at, max(ys) + 0.3)
 
@@ -611,18 +611,24 @@ stack = CC_UNITS * CC_SIDE + (CC_UNITS - 1) * CAPM_GAP
 mim_bottom = snap(ROW_BASE["N4"] + ROW_HEIGHT["N4"] / 2 - stack / 2)
 plate_in = mim_x + 1.0
 outp_y = ROW_BASE["N4"] + TRACKS["N4"]["outp"][0][0]
+nullp_y = ROW_BASE["N4"] + TRACKS["N4"]["nullp"][0][0]
 
 for sign, top_net in ((-1, "outp"), (1, "outn")):
     x1, x2 = sign * plate_in, sign * (plate_in + CC_SIDE)
     rect("met3", x1 - sign * 0.3, mim_bottom - 0.3, x2 + sign * 0.3, mim_bottom + stack + 0.3)
-    rect("met3", sign * mim_x, ROW_BASE["N4"] + 5.0, x1, ROW_BASE["N4"] + 5.8)
+    rect("met3", sign * mim_x, nullp_y - 0.4, x1, nullp_y + 0.4)
     for unit in range(CC_UNITS):
         y1 = mim_bottom + unit * (CC_SIDE + CAPM_GAP)
         rect("capm", x1, y1, x2, y1 + CC_SIDE)
-        for vx in column(min(x1, x2) + 0.5, max(x1, x2) - 0.5, 0.2, 1.6):
-            for vy in column(y1 + 0.5, y1 + CC_SIDE - 0.5, 0.2, 1.6):
+        for vx in column(min(x1, x2) + 0.5, max(x1, x2) - 0.5, 0.6, 3.2):
+            rect("met4", vx - 0.3, y1 + 0.3, vx + 0.3, y1 + CC_SIDE - 0.3)
+            for vy in column(y1 + 0.5, y1 + CC_SIDE - 0.5, 0.2, 0.8):
                 square("via3", vx, vy, 0.2)
-    rect("met4", x1, mim_bottom, x2, mim_bottom + stack)
+        rect("met4", x1, y1 + 0.3, x2, y1 + 0.9)
+    # met4 only as strips over the via3 columns and a spine, because the
+    # extraction adds met4 over the bottom plate to Cc even where capm lies
+    # between them.
+    rect("met4", x1, mim_bottom, x1 - sign * 1.0, mim_bottom + stack)
     trunk = trunk_at(top_net, "L" if sign < 0 else "R")[0]
     rect("met4", trunk - sign * 0.25, outp_y - 0.5, x1, outp_y + 0.5)
     square("via3", trunk, outp_y, 0.2)
