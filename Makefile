@@ -22,7 +22,7 @@ AT := $(if $(TEMP),--at temp=$(TEMP))
 
 include rtl/build.mk
 
-.PHONY: all setup build sim ac wake test unit signoff layout extract picture model seq clean
+.PHONY: all setup build sim ac wake test unit signoff layout extract picture crossings model seq clean
 
 all: build
 
@@ -56,7 +56,7 @@ unit: $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/bin/pytest)
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole; the sequencer bench runs inside it
-signoff: build
+signoff: build layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -81,6 +81,13 @@ extract: layout
 
 picture: layout
 	$(PYTHON_EXE) layout/render.py $(LAYOUT) doc/ota_core_layout.png
+
+# ------------------------------------------------------------------------------
+# Block benches at the crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+
+crossings: build layout
+	signoff run benches/crossings.toml
 
 # ------------------------------------------------------------------------------
 # Parts not built yet
