@@ -40,7 +40,7 @@ XPDT  detect      vbp      vdd         vdd  sky130_fd_pr__pfet_01v8 w=3.1 l=2   
 * Cascode and pull-up replicas
 * ------------------------------------------------------------------------------
 XDPC  vbpc        vbpc     vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.7 l=4    ad=0.2   as=0.2   pd=1.98   ps=1.98   $ PMOS cascode replica
-XDNC  vbnc        vbnc     vss         vss  sky130_fd_pr__nfet_01v8 w=0.5 l=4    ad=0.15  as=0.15  pd=1.58   ps=1.58   $ NMOS cascode replica
+XDNC  vbnc        vbnc     vss         vss  sky130_fd_pr__nfet_01v8 w=0.5 l=6    ad=0.15  as=0.15  pd=1.58   ps=1.58   $ NMOS cascode replica; long, lifts the 4 um sinks' drains
 XDR1  vref1       vref1    vdd         vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.25 ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 1/30 of the pull-up
 
 * ------------------------------------------------------------------------------

@@ -18,8 +18,8 @@ XM2B vc1   vref1 tailb tailb sky130_fd_pr__pfet_01v8 w=5  l=0.15 ad=1.45 as=1.45
 * ------------------------------------------------------------------------------
 * Diode loads
 * ------------------------------------------------------------------------------
-XMD1 vc1   vc1   vss   vss   sky130_fd_pr__nfet_01v8 w=6.7  l=2    ad=1.94 as=1.94 pd=13.98 ps=13.98 $ sets the sinks; 6.7 uA at balance, 0 to 20 uA range
-XMD2 sense sense vss   vss   sky130_fd_pr__nfet_01v8 w=13.3 l=2    ad=3.86 as=3.86 pd=27.18 ps=27.18 $ same density as XMD1, so the pair drains sit alike
+XMD1 vc1   vc1   vss   vss   sky130_fd_pr__nfet_01v8 w=6.7  l=4    ad=1.94 as=1.94 pd=13.98 ps=13.98 $ sets the sinks at their length; 6.7 uA at balance, 0 to 20 uA range
+XMD2 sense sense vss   vss   sky130_fd_pr__nfet_01v8 w=13.3 l=4    ad=3.86 as=3.86 pd=27.18 ps=27.18 $ same density as XMD1, so the pair drains sit alike
 
 * ------------------------------------------------------------------------------
 * Preset to the replica level
@@ -28,7 +28,7 @@ XMIP presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.2
 XMIN presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
 XMRS rsrc  vbp     vdd  vdd sky130_fd_pr__pfet_01v8 w=40   l=2    ad=11.6 as=11.6 pd=80.58  ps=80.58  $ 20 uA, three times the balanced diode current
 XMRG rep   presetb rsrc vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ replica off outside preset
-XMRD rep   rep     vss  vss sky130_fd_pr__nfet_01v8 w=20   l=2    ad=5.8  as=5.8  pd=40.58  ps=40.58  $ three times XMD1
+XMRD rep   rep     vss  vss sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8  as=5.8  pd=40.58  ps=40.58  $ three times XMD1
 XMPS vc1   preset  rep  vss sky130_fd_pr__nfet_01v8 w=10   l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ preset switch near 0.7 V
 
 CWC1 vc1 vss 20f $ route to both sinks
