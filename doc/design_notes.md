@@ -38,7 +38,47 @@ The triode bias loop first held the mirror replica at 10 uA, which put the mirro
 
 ### 1.9 Input noise over its stretch limit
 
-The noise benches (.noise at 100 kHz, schematic; full run of ff6ec43 and the CI run of 6b0b803) read 57.2 nV/rtHz in fast mode at tt but 61.7 nV/rtHz at ss_hot, and 69.2 nV/rtHz in slow mode at tt and 77.5 nV/rtHz at ss_hot, against the stretch limit of 60 nV/rtHz. The benches print each device's share of the output noise power. At ss_hot in fast mode the input pair (XM1A, XM1B) gives 50 %, the first stage's cmfb1-driven sinks (XM5A, XM5B) 41 % and the folding sources (XM2A, XM2B) 9 %; in slow mode 45 %, 42 % and 14 %. The cause is the first stage's sizing: the sinks, 18 uA each with room for three times that from cmfb1, add almost as much noise as the input pair, so the pair alone does not set the figure. No resize has been tried yet. The row is a stretch row, which gates nothing, and it stands on the list of open items with these figures. The likely fixes are a longer or lower-current sink with the same range, or a wider input pair at the same current.
+Before the first stage was resized, the noise benches (.noise at 100 kHz, signoff sim on the schematic of 80ddb33, the same figures as the full run of ff6ec43) read 57.2 nV/rtHz in fast mode at tt and 61.7 nV/rtHz at ss_hot, and 69.2 nV/rtHz in slow mode at tt and 60.8 nV/rtHz to 77.5 nV/rtHz over the corners, against the stretch limit of 60 nV/rtHz. Split into flicker and channel thermal noise, the device shares of the output noise power showed where it came from. In fast mode at tt flicker noise made three quarters of the total, 43 % from the input pair (XM1A, XM1B) and 30 % from the first stage's sinks (XM5A, XM5B). In slow mode at ss_hot the pair gave 27 % as flicker and 18 % as thermal noise, the sinks 21 % of each, and the folding sources (XM2A, XM2B) 12 % as thermal noise.
+
+The cause was the first stage's sizing. The pair (16 um by 1.5 um) had little gate area for its flicker noise and ran in moderate inversion, with 0.23 mS at 14 uA. The sinks (18 um by 2 um) carried 18 uA, more than each input device, and were short, so their flicker noise, which reaches the input scaled by (gm5/gm1)^2, was almost as large as the pair's own. In slow mode the pair runs in weak inversion at a quarter of the current, where gm1, and with it every thermal term referred to the input, follows the current and not the width.
+
+Three attempts were run with signoff sim on the schematic, each on both noise rows at every corner and on the headroom rows, which bound the sinks and their cascodes at ff_cold in slow mode and at ss_cold in fast mode. The table gives each attempt with its worst figures.
+
+| Attempt | Change from the one before | noise_fast, worst | noise_slow, worst | Outcome |
+|---------|----------------------------|-------------------|-------------------|---------|
+| 1 | Pair 64 um by 1.5 um, and sinks 18 um by 4 um with cmfb1's diodes (XMD1, XMD2, XMRD) at the same length so that the sinks keep their ratio and range | 36.0 nV/rtHz, ss_hot | 57.3 nV/rtHz, ss_hot | Dropped, because headroom_slow read 49.9 mV at ff_cold, with the sinks' Vdsat at 74 mV and their Vds at 123 mV |
+| 2 | Sinks and diodes 8 um long, and the NMOS cascode replica XDNC 10 um long instead of 4 um, which lifts vbnc and the sinks' drains | 33.1 nV/rtHz, ss_hot | 54.8 nV/rtHz, ss_hot | Dropped, because headroom_fast read 17.9 mV at ss_cold, where o1 sits at 0.47 V and the cascode XM4 kept 77 mV. cm1_pm_fast also fell from 93 to 57 degrees, because the sinks' gate area slowed vc1 |
+| 3 | Tail 40 uA (XM0 40 um) and folding sources 44 uA (XM2 88 um), sinks 24 um by 4 um with diodes 4 um long, cascodes widened with their current (XM3 48 um, XM4 24 um), and XDNC 6 um long | 32.6 nV/rtHz, ss_hot | 49.7 nV/rtHz, ss_hot | Kept |
+
+Between the second and third attempts the sinks at 18 um by 6 um with XDNC 7 um long met both headroom rows (93 mV in fast mode at ss_cold, 83 mV in slow mode), but noise_slow still read 55.9 nV/rtHz at ss_hot. Thermal noise then made about three quarters of the slow-mode figure, which the pair's width no longer lowers, so the third attempt raised the current. The tail and the folding sources grew together, so the folding current stays above the tail for slewing. Each sink then carries 24 uA against 20 uA in each input device (18 uA against 14 uA before), and gm5 is 0.6 gm1 in fast mode at tt. The sinks were widened with their current, so cmfb1 still balances at 6.7 uA in XMD1 and can take them to three times nominal (72 uA). The same sinks 6 um long read 48.0 nV/rtHz but left cm1_pm_fast at 57 degrees at ss_cold, and 4 um long gave the loop back 15 degrees for 1.7 nV/rtHz.
+
+With the third attempt (signoff sim on the schematic of de265e5) the input pair gives 58 % of the output noise power in fast mode at tt, most of it flicker, and in slow mode at ss_hot the pair, the sinks and the folding sources give 42 %, 39 % and 19 %, mostly thermal. The larger gm1 also raised the unity-gain bandwidth, so the differential phase margins fell by 8 to 11 degrees while fast settling at ss_hot improved from 161.9 ns to 107.3 ns. The table compares the rows that moved, before (80ddb33) and after (de265e5), both from signoff sim on the schematic. Settling before the change was run at tt and at the worst corner of the full run only.
+
+| Row | Limit | Before, tt | Before, worst | After, tt | After, worst |
+|-----|-------|------------|---------------|-----------|--------------|
+| noise_fast | at most 60 nV/rtHz | 57.2 | 61.7, ss_hot | 29.3 | 32.6, ss_hot |
+| noise_slow | at most 60 nV/rtHz | 69.2 | 77.5, ss_hot | 42.8 | 49.7, ss_hot |
+| settle_fast | at most 200 ns | 116.7 | 161.9, ss_hot | 72.0 | 107.3, ss_hot |
+| settle_fast_input_cm | at most 200 ns | 116.8 | 167.7, ss_hot | 71.5 | 108.7, ss_hot |
+| settle_slow | at most 800 ns | 312.1 | 437.4, ff_hot | 215.4 | 330.5, ff_hot |
+| gain_fast | at least 80 dB | 104.7 | 102.2, ff_hot | 109.6 | 106.7, ff_hot |
+| gain_slow | at least 80 dB | 99.4 | 96.8, ff_hot | 103.8 | 101.2, ff_hot |
+| pm_fast | at least 55 deg | 81.1 | 75.8, ss_cold | 70.4 | 65.2, ff_cold |
+| pm_slow | at least 55 deg | 76.6 | 70.5, ss_cold | 69.0 | 62.5, ss_cold |
+| cm1_pm_fast | at least 45 deg | 96.3 | 92.8, ss_cold | 75.4 | 71.9, ss_cold |
+| cm2_pm_fast | at least 45 deg | 97.8 | 94.3, ff_cold | 87.5 | 84.1, ss_cold |
+| cm1_pm_slow | at least 45 deg | 94.8 | 91.1, ss_cold | 79.0 | 74.5, ss_cold |
+| cm2_pm_slow | at least 45 deg | 103.5 | 99.0, ff_cold | 93.6 | 89.2, ss_cold |
+| cm_step_fast | at most 25 % | 6.3 | 7.5, ff_cold | 8.6 | 10.3, ff_cold |
+| cm_step_slow | at most 25 % | 10.1 | 10.7, ff_cold | 11.0 | 11.8, ff_cold |
+| headroom_fast | at least 50 mV | 129.5 | 107.7, ff_cold | 168.5 | 122.1, ss_cold |
+| headroom_slow | at least 50 mV | 75.2 | 65.1, ff_cold | 96.2 | 82.0, ff_cold |
+| mirror_share_fast | at most 20 % | 12.8 | 14.2, ff_hot | 13.0 | 14.6, ff_hot |
+| mirror_share_slow | at most 20 % | 13.6 | 15.5, ff_cold | 13.9 | 15.6, ff_cold |
+| power_fast | at most 3 mW | 1.248 | | 1.342 | |
+| power_slow | at most 0.8 mW | 0.333 | | 0.363 | |
+
+The mismatch rows at tt (de265e5) read 56.8 ns to 82.5 ns of fast settling, 109.3 dB to 110.3 dB of fast gain, a mirror share of 10.4 % to 17.0 % (10.4 % to 16.5 % on 80ddb33) and 8.3 % to 9.3 % of common-mode overshoot. Start-up read 0.40 us at tt, ss_cold and ff_cold, power-down 0.117 uA at ff_hot, the gain error 0.0006 % to 0.0008 % at tt, ss_cold and ss_hot, wake_fast 2.52 cycles at ss_hot and wake_slow 2.49 cycles at tt. wake_fast_mismatch, wake_align and the other corners of the wake and integrate benches were not rerun.
 
 ## 2 Benches and simulation
 
