@@ -11,8 +11,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import (MeasureError, average, clock_edges, column, crossings, device_densities,  # noqa: E402
-                     first_settled_cycle, gain_error_pct, line_fit, noise_shares, on_time_constants, overshoot_pct,
-                     phase_margin, read_columns, read_raw_ascii, settling_time, unity_crossing, value_at)
+                     first_settled_level, gain_error_pct, level_fit, level_residuals, noise_shares,
+                     on_time_constants, overshoot_pct, phase_margin, read_columns, read_raw_ascii, release_index,
+                     settling_time, unity_crossing, value_at)
 
 SETTLE_BAND   = 1e-3     # 0.1 % of the output step
 SAMPLE_MARGIN = 10e-9    # read the output this long before the phase ends
@@ -220,15 +221,23 @@ def settle(folder):
 
 
 def wake(folder):
+    check_log(folder)
+    for case in wake_cases(read_columns(folder / "wake.txt")):
+        print(case["name"])
+        report("wake_cycles", case["cycles"])
+        report("release_tail_pct", case["tail_pct"])
+        report("release_residual_mv", case["residual"] * 1e3)
+        report("settle_band_mv", case["band"] * 1e3)
+
+
+def wake_cases(table):
     """Enable, or a change of fast, to the first settled sample, in cycles of the new mode.
 
     The deck writes an event column for each case, which steps at the case's
-    start, and bound columns, which end a case without starting one. Its input
-    alternates in sign, so each case's later steps are its own reference.
+    start, and bound columns, which end a case without starting one.
     """
-    check_log(folder)
-    table = read_columns(folder / "wake.txt")
-    times = column(table, "time")
+    times, out, given = column(table, "time"), column(table, "out_diff"), column(table, "in_diff")
+    ready = column(table, "ready")
     marks = {}
     for name in table:
         if name.startswith(("event", "bound")):
@@ -240,20 +249,34 @@ def wake(folder):
     if not events:
         raise MeasureError("the deck wrote no event column")
     windows = phases(table)
-    steps = cycle_steps(table, windows)
+    cases = []
     for begin, name in events:
         end = min([when for when in marks.values() if when > begin] + [times[-1]])
-        chosen = [step for window, step in zip(windows, steps) if begin < window[1] <= end]
-        ends = [window[1] for window in windows if begin < window[1] <= end]
-        if len(chosen) < 7:
+        chosen = [window for window in windows if begin < window[1] <= end]
+        if len(chosen) < 2:
             raise MeasureError(f"{name} is followed by only {len(chosen)} cycles")
-        period = ends[-1] - ends[-2]
-        reference = reference_steps(chosen)
-        ready = [value_at(times, column(table, "ready"), end - SAMPLE_MARGIN) > logic_level(table) for end in ends]
-        first = first_settled_cycle([step for _, step in chosen], reference, SETTLE_BAND * max(map(abs, reference)),
-                                    ready)
-        report("wake_cycles", (ends[first] - begin) / period)
-        report("release_tail_pct", release_share(table, begin, ends[-1] - SAMPLE_MARGIN))
+        reads = [stop - SAMPLE_MARGIN for _, stop in chosen]
+        inputs = [value_at(times, given, start - 2e-9) for start, _ in chosen]
+        levels = [value_at(times, out, when) for when in reads]
+        flags = [value_at(times, ready, when) > logic_level(table) for when in reads]
+        released = release_index(flags)
+        if len(levels) - released < 5:
+            raise MeasureError(f"{name}: only {len(levels) - released} samples follow the release")
+
+        # Band from the output step of the last four samples' fit
+        _, gain, offset = level_fit(inputs[released:], levels[released:], len(levels) - released - 4)
+        band = SETTLE_BAND * max(abs(gain * value + offset) for value in inputs[released:])
+        first = first_settled_level(inputs, levels, flags, band)
+
+        period = chosen[-1][1] - chosen[-2][1]
+        cases.append({
+            "name":     name,
+            "cycles":   (chosen[first][1] - begin) / period,
+            "tail_pct": release_share(table, begin, reads[-1]),
+            "residual": level_residuals(inputs[released:], levels[released:], 0)[0],
+            "band":     band,
+        })
+    return cases
 
 
 def release_share(table, begin, end):
@@ -266,19 +289,6 @@ def release_share(table, begin, end):
     if final <= 0:
         raise MeasureError(f"the tail current is {final:.3g} A at {end * 1e6:.3f} us")
     return 100 * value_at(times, tail, rises[0]) / final
-
-
-def reference_steps(steps):
-    """Each cycle's expected step, from a line through the last four cycles' input and step.
-
-    The line's offset carries the instance's own offset, which an integrator
-    adds to every step, so a mismatch sample is compared with itself.
-    """
-    tail = steps[-4:]
-    if any(abs(given) < 1e-3 for given, _ in tail):
-        raise MeasureError("the last cycles carry no input")
-    slope, offset = line_fit([given for given, _ in tail], [step for _, step in tail])
-    return [slope * given + offset for given, _ in steps]
 
 
 def supply_power(folder):

@@ -134,36 +134,83 @@ def gain_error_pct(inputs, steps, ideal):
     return 100 * abs(slope / ideal - 1)
 
 
-def line_fit(inputs, outputs):
-    """(slope, intercept) of the least-squares line through the pairs."""
-    if len(inputs) != len(outputs) or len(inputs) < 2:
-        raise MeasureError("a line needs two or more pairs")
-    count = len(inputs)
-    mean_x, mean_y = sum(inputs) / count, sum(outputs) / count
-    spread = sum((x - mean_x) ** 2 for x in inputs)
-    if spread <= 1e-12 * max(1.0, max(abs(x) for x in inputs)) ** 2:
-        raise MeasureError("the inputs of a line fit do not differ")
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(inputs, outputs)) / spread
-    return slope, mean_y - slope * mean_x
+def level_fit(inputs, levels, first=0):
+    """(start, gain, offset) fitting levels[first:] as start plus the running sum of gain x input + offset.
 
-
-def first_settled_cycle(steps, reference, tolerance, ready=None):
-    """Index of the first step from which every later step is within tolerance of its reference.
-
-    Where ready flags are given, a step read while ready is low does not count
-    as settled: a reset can move the output by just the expected step.
+    The sum runs from the first sample, so the fit carries back to the samples before first.
     """
-    if len(steps) != len(reference):
-        raise MeasureError("each step needs its reference")
-    if ready is not None and len(ready) != len(steps):
-        raise MeasureError("each step needs its ready flag")
-    flags = ready if ready is not None else [True] * len(steps)
-    index = len(steps)
-    while index > 0 and flags[index - 1] and abs(steps[index - 1] - reference[index - 1]) <= tolerance:
-        index -= 1
-    if index == len(steps):
-        raise MeasureError("the last step is not settled, so no sample is")
-    return index
+    if len(inputs) != len(levels):
+        raise MeasureError("each level needs its input")
+    if len(levels) - first < 4 or first < 0:
+        raise MeasureError("a level fit needs four or more levels")
+    rows, total = [], 0.0
+    for count, given in enumerate(inputs, 1):
+        total += given
+        rows.append((1.0, total, float(count)))
+    rows, targets = rows[first:], levels[first:]
+
+    # Normal equations, solved by elimination with partial pivoting
+    matrix = [[sum(row[i] * row[j] for row in rows) for j in range(3)] for i in range(3)]
+    vector = [sum(row[i] * target for row, target in zip(rows, targets)) for i in range(3)]
+    scale = max(matrix[i][i] for i in range(3))
+    for pivot in range(3):
+        best = max(range(pivot, 3), key=lambda i: abs(matrix[i][pivot]))
+        if abs(matrix[best][pivot]) <= 1e-9 * scale:
+            raise MeasureError("the inputs of a level fit cannot tell gain from offset")
+        matrix[pivot], matrix[best] = matrix[best], matrix[pivot]
+        vector[pivot], vector[best] = vector[best], vector[pivot]
+        for i in range(pivot + 1, 3):
+            share = matrix[i][pivot] / matrix[pivot][pivot]
+            matrix[i] = [a - share * b for a, b in zip(matrix[i], matrix[pivot])]
+            vector[i] -= share * vector[pivot]
+    solution = [0.0] * 3
+    for i in reversed(range(3)):
+        known = sum(matrix[i][j] * solution[j] for j in range(i + 1, 3))
+        solution[i] = (vector[i] - known) / matrix[i][i]
+    return tuple(solution)
+
+
+def fitted_levels(inputs, start, gain, offset):
+    found, level = [], start
+    for given in inputs:
+        level += gain * given + offset
+        found.append(level)
+    return found
+
+
+def level_residuals(inputs, levels, candidate):
+    """Each level from candidate on, less a level fit on the samples after it, or on the last four."""
+    fit = level_fit(inputs, levels, min(candidate + 1, len(levels) - 4))
+    predicted = fitted_levels(inputs, *fit)
+    return [level - guess for level, guess in zip(levels[candidate:], predicted[candidate:])]
+
+
+def release_index(ready):
+    """Index of the first sample after ready was last low."""
+    low = [index for index, flag in enumerate(ready) if not flag]
+    if not low:
+        raise MeasureError("ready is never low, so no release lies among the samples")
+    return low[-1] + 1
+
+
+def first_settled_level(inputs, levels, ready, tolerance):
+    """Index of the first sample from which every level lies within tolerance of its fit.
+
+    Only samples after the release count. During the reset the output is not
+    the integrator's state, so each released level is judged against the
+    levels that the same instance reaches later, never against the output
+    before the release.
+    """
+    if not len(inputs) == len(levels) == len(ready):
+        raise MeasureError("each level needs its input and its ready flag")
+    released = release_index(ready)
+    given, reached = inputs[released:], levels[released:]
+    if len(reached) < 5:
+        raise MeasureError(f"only {len(reached)} samples follow the release, fewer than five")
+    for candidate in range(len(reached)):
+        if all(abs(residual) <= tolerance for residual in level_residuals(given, reached, candidate)):
+            return released + candidate
+    raise MeasureError("the last levels do not follow their own fit")
 
 
 def overshoot_pct(times, values, start, stop):

@@ -20,7 +20,7 @@ VENS  en_state   0 pwl(0 0
 + 57.270u 0 57.272u 1 65.395u 1 65.397u 0
 + 66.395u 0 66.397u 1)
 BEN   en_drive   0 v = v(vdd)*v(en_state)
-VIN   in_diff    0 pulse(0.4 -0.4 0.75u 2n 2n {per-2n} {2*per})
+VIN   in_diff    0 pulse(0.8 -0.8 0.75u 2n 2n {per-2n} {2*per})
 
 * Case markers
 VE0   event_0    0 pwl(0 0 2.520u 0 2.521u 1)
@@ -39,8 +39,8 @@ VB4   bound_4    0 pwl(0 0 47.145u 0 47.146u 1)
 VB5   bound_5    0 pwl(0 0 56.270u 0 56.271u 1)
 VB6   bound_6    0 pwl(0 0 65.395u 0 65.396u 1)
 
-* The figures compare steps to a 0.1 % band (0.2 mV on 0.2 V), so the default reltol of 1e-3
-* leaves step-to-step noise of about 0.5 mV; 1e-4 keeps it well inside the band.
+* The figures compare levels to a 0.1 % band (0.4 mV on the 0.4 V step). The default reltol of
+* 1e-3 leaves errors of about 0.5 mV from cycle to cycle, so it is set to 1e-4.
 .option reltol=1e-4
 .tran 2n 74.39u
 .control

@@ -18,8 +18,8 @@ VENS  en_state   0 pwl(0 1 11.2u 1 11.202u 0 12.52u 0 12.522u 1 21.2u 1 21.202u 
 BEN   en_drive   0 v = v(vdd)*v(en_state)
 VFS   fast_state 0 pwl(0 1 31.2u 1 31.202u 0 52.25u 0 52.251u 1)
 BFAST fast_drive 0 v = v(vdd)*v(fast_state)
-VI1   i1         0 pulse(0.4 -0.4 0.75u 2n 2n 998n 2u)
-VI4   i4         0 pulse(0.4 -0.4 3u 2n 2n 3998n 8u)
+VI1   i1         0 pulse(0.8 -0.8 0.75u 2n 2n 998n 2u)
+VI4   i4         0 pulse(0.8 -0.8 3u 2n 2n 3998n 8u)
 BIN   in_diff    0 v = v(csel) > 0.5 ? v(i1) : v(i4)
 
 * ------------------------------------------------------------------------------
@@ -33,8 +33,8 @@ VEC   event_c    0 pwl(0 0 22.48u 0 22.481u 1)
 VBC   bound_c    0 pwl(0 0 31.2u 0 31.201u 1)
 VEE   event_e    0 pwl(0 0 52.25u 0 52.251u 1)
 
-* The figures compare steps to a 0.1 % band (0.2 mV on 0.2 V), so the default reltol of 1e-3
-* leaves step-to-step noise of about 0.5 mV; 1e-4 keeps it well inside the band.
+* The figures compare levels to a 0.1 % band (0.4 mV on the 0.4 V step). The default reltol of
+* 1e-3 leaves errors of about 0.5 mV from cycle to cycle, so it is set to 1e-4.
 .option reltol=1e-4
 .tran 2n 61u
 .control

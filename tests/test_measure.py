@@ -117,7 +117,7 @@ def test_waveform_still_moving_takes_the_whole_window():
 
 
 # ------------------------------------------------------------------------------
-# Gain, wake-up and overshoot
+# Gain and overshoot
 # ------------------------------------------------------------------------------
 
 def test_gain_error_of_a_known_slope():
@@ -127,29 +127,6 @@ def test_gain_error_of_a_known_slope():
     assert measure.gain_error_pct(inputs, [-0.5 * x for x in inputs], 0.5) == pytest.approx(200.0)
     with pytest.raises(measure.MeasureError):
         measure.gain_error_pct([0.0, 0.0], [0.0, 0.0], 0.5)
-
-
-def test_first_settled_cycle():
-    reference = [0.2, -0.2] * 4
-    steps = [0.0, 0.0, 0.15, -0.2, 0.2, -0.2, 0.2, -0.2]
-    assert measure.first_settled_cycle(steps, reference, 1e-3) == 3
-    early = [0.2, -0.2, 0.0, -0.2, 0.2, -0.2, 0.2, -0.2]
-    assert measure.first_settled_cycle(early, reference, 1e-3) == 3
-    with pytest.raises(measure.MeasureError):
-        measure.first_settled_cycle([0.2, 0.0], [0.2, 0.2], 1e-3)
-
-
-def test_first_settled_cycle_waits_for_ready():
-    # A reset from -0.2 V to 0 looks like the expected +0.2 V step; only ready tells them apart.
-    reference = [0.2, -0.2] * 4
-    steps = [0.2, -0.2, 0.2, -0.2, 0.2, -0.2, 0.2, -0.2]
-    ready = [False, False, False, True, True, True, True, True]
-    assert measure.first_settled_cycle(steps, reference, 1e-3, ready) == 3
-    assert measure.first_settled_cycle(steps, reference, 1e-3) == 0
-    with pytest.raises(measure.MeasureError):
-        measure.first_settled_cycle(steps, reference, 1e-3, ready[:-1])
-    with pytest.raises(measure.MeasureError):
-        measure.first_settled_cycle(steps, reference, 1e-3, ready[:-1] + [False])
 
 
 def test_overshoot_of_a_second_order_step():
@@ -318,22 +295,86 @@ def test_missing_raw_or_no_noise_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Line fit
+# Level fit and first settled sample
 # ------------------------------------------------------------------------------
 
-def test_line_fit_known_answer():
-    slope, offset = measure.line_fit([0.4, -0.4, 0.4, -0.4], [0.203, -0.197, 0.203, -0.197])
-    assert slope == pytest.approx(0.5)
-    assert offset == pytest.approx(0.003)
-    slope, offset = measure.line_fit([-0.4, 0.4], [0.197, -0.203])
-    assert slope == pytest.approx(-0.5)
-    assert offset == pytest.approx(-0.003)
+def integrator_levels(inputs, start, gain, offset):
+    levels, level = [], start
+    for given in inputs:
+        level += gain * given + offset
+        levels.append(level)
+    return levels
 
 
-def test_line_fit_without_spread_fails():
+@pytest.mark.parametrize("sign", [1, -1])
+def test_level_fit_known_answer(sign):
+    inputs = [sign * 0.8 * (-1) ** index for index in range(7)]
+    levels = integrator_levels(inputs, 0.003, 0.495, sign * 0.002)
+    start, gain, offset = measure.level_fit(inputs, levels)
+    assert start == pytest.approx(0.003, abs=1e-12)
+    assert gain == pytest.approx(0.495)
+    assert offset == pytest.approx(sign * 0.002)
+    # A fit on the later levels carries back to the first
+    assert measure.fitted_levels(inputs, *measure.level_fit(inputs, levels, 3))[0] == pytest.approx(levels[0])
+
+
+def test_level_fit_that_cannot_run_fails():
     with pytest.raises(measure.MeasureError):
-        measure.line_fit([0.4, 0.4, 0.4], [0.2, 0.2, 0.2])
+        measure.level_fit([0.8] * 6, integrator_levels([0.8] * 6, 0.0, 0.5, 0.0))
     with pytest.raises(measure.MeasureError):
-        measure.line_fit([0.4], [0.2])
+        measure.level_fit([0.8, -0.8, 0.8], [0.4, 0.0, 0.4])
     with pytest.raises(measure.MeasureError):
-        measure.line_fit([0.4, -0.4], [0.2])
+        measure.level_fit([0.8, -0.8, 0.8, -0.8, 0.8], [0.4, 0.0, 0.4, 0.0])
+
+
+def released_case(errors, sign=1, offset=0.0):
+    """Three samples in reset, then released levels with the given errors added."""
+    inputs = [sign * 0.8 * (-1) ** index for index in range(10)]
+    levels = [0.0] * 3 + integrator_levels(inputs[3:], 0.0, 0.5, offset)
+    for index, error in enumerate(errors):
+        levels[3 + index] += error
+    ready = [False] * 3 + [True] * 7
+    return inputs, levels, ready
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_first_settled_level(sign):
+    assert measure.first_settled_level(*released_case([], sign), 0.4e-3) == 3
+    assert measure.first_settled_level(*released_case([1e-3], sign), 0.4e-3) == 4
+    assert measure.first_settled_level(*released_case([-1e-3], sign), 0.4e-3) == 4
+    assert measure.first_settled_level(*released_case([0.2e-3], sign), 0.4e-3) == 3
+
+
+@pytest.mark.parametrize("errors, first", [([1e-3, 0.0], 4), ([0.0, 1e-3], 5), ([2e-3, 1e-3], 5), ([1e-3, 2e-3], 5)])
+def test_first_settled_level_takes_the_last_unsettled_sample(errors, first):
+    assert measure.first_settled_level(*released_case(errors), 0.4e-3) == first
+
+
+@pytest.mark.parametrize("offset", [3e-3, -3e-3])
+def test_first_settled_level_compares_an_instance_with_itself(offset):
+    # An offset of 3 mV a cycle is far outside the band, but it is the instance's own
+    assert measure.first_settled_level(*released_case([], offset=offset), 0.4e-3) == 3
+
+
+def test_first_settled_level_ignores_the_reset():
+    inputs, levels, ready = released_case([])
+    levels[:3] = [-0.2, 0.0, 0.4]
+    assert measure.first_settled_level(inputs, levels, ready, 0.4e-3) == 3
+    # A sample read while ready is low never counts, even when it fits
+    inputs, levels, _ = released_case([])
+    ready = [False] * 5 + [True] * 5
+    assert measure.first_settled_level(inputs, levels, ready, 0.4e-3) == 5
+
+
+def test_first_settled_level_that_cannot_run_fails():
+    inputs, levels, ready = released_case([])
+    with pytest.raises(measure.MeasureError):
+        measure.first_settled_level(inputs, levels, [True] * 10, 0.4e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.first_settled_level(inputs, levels, [False] * 6 + [True] * 4, 0.4e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.first_settled_level(inputs, levels[:-1], ready, 0.4e-3)
+    # Levels that drift off the fit to the end give no figure
+    wandering = levels[:3] + [level + 1e-3 * index ** 2 for index, level in enumerate(levels[3:])]
+    with pytest.raises(measure.MeasureError):
+        measure.first_settled_level(inputs, wandering, ready, 0.4e-3)

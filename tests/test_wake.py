@@ -1,0 +1,130 @@
+# ==============================================================================
+# test_wake.py   known-answer tests of the wake-up figure
+# ==============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import figures  # noqa: E402
+import measure  # noqa: E402
+
+PERIOD  = 1e-6
+EVENT   = 0.52e-6      # en, just after the falling edge at 0.5 us
+RELEASE = 2.5e-6       # ready rises with the phi2 that ends at 3.0 us
+STOP    = 11.2e-6
+TAU     = 20e-9        # settling of each phi2
+TAIL    = 28e-6
+TAIL_TAU = (RELEASE - EVENT) / math.log(10)      # tail at 90 % when ready rises
+
+
+def wake_waveform(errors=(), gain=0.5, offset=0.0, sign=1, wander=2e-3):
+    """Columns of a wake case: a wandering output in reset, then released levels with errors added."""
+    first = round(RELEASE / PERIOD - 0.5)          # index of the first released phi2
+
+    def given(cycle):
+        return sign * 0.8 * (-1) ** cycle
+
+    levels, level = {}, 0.0
+    for cycle in range(first, round(STOP / PERIOD) + 1):
+        level += gain * given(cycle) + offset
+        levels[cycle] = level
+    for index, error in enumerate(errors):
+        levels[first + index] += error
+
+    def reset_output(time):
+        return wander * math.cos(2 * math.pi * time / RELEASE)
+
+    def output(time):
+        if time < RELEASE:
+            return reset_output(time)
+        cycle = math.floor(time / PERIOD - 0.5)
+        into = time - (cycle + 0.5) * PERIOD
+        if into >= PERIOD / 2:
+            return levels[cycle]
+        before = levels[cycle - 1] if cycle > first else reset_output(RELEASE)
+        return before + (levels[cycle] - before) * (1 - math.exp(-into / TAU))
+
+    rows = []
+    for step in range(int(STOP / 5e-9) + 1):
+        time = step * 5e-9
+        clock = 1.8 if (time % PERIOD) < PERIOD / 2 else 0.0
+        ready = 1.8 if time >= RELEASE else 0.0
+        tail = TAIL * (1 - math.exp(-(time - EVENT) / TAIL_TAU)) if time > EVENT else 0.0
+        event = 1.0 if time >= EVENT else 0.0
+        rows.append([time, output(time), given(math.floor(time / PERIOD + 0.25)), clock, ready, tail, event])
+    return ["time", "out_diff", "in_diff", "clk", "ready", "tail", "event_a"], rows
+
+
+def write_wake(folder, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    (folder / "wake.txt").write_text("\n".join(lines) + "\n")
+
+
+def wake_case(tmp_path, **options):
+    write_wake(tmp_path, *wake_waveform(**options))
+    cases = figures.wake_cases(measure.read_columns(tmp_path / "wake.txt"))
+    assert len(cases) == 1
+    return cases[0]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_first_sample_through_a_wandering_reset(tmp_path, sign):
+    # The output moves by up to 2 mV in reset, five times the band
+    case = wake_case(tmp_path, sign=sign)
+    assert case["cycles"] == pytest.approx(2.48, abs=1e-3)
+    assert abs(case["residual"]) < 1e-6
+    assert case["band"] == pytest.approx(0.4e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("error", [1e-3, -1e-3])
+def test_first_sample_off_by_one_millivolt(tmp_path, error):
+    case = wake_case(tmp_path, errors=[error])
+    assert case["cycles"] == pytest.approx(3.48, abs=1e-3)
+    assert case["residual"] == pytest.approx(error, abs=1e-5)
+
+
+@pytest.mark.parametrize("errors, cycles", [([1e-3, 0.0], 3.48), ([0.0, 1e-3], 4.48)])
+def test_unsettled_sample_in_either_place(tmp_path, errors, cycles):
+    assert wake_case(tmp_path, errors=errors)["cycles"] == pytest.approx(cycles, abs=1e-3)
+
+
+@pytest.mark.parametrize("offset", [2e-3, -2e-3])
+def test_mismatch_sample_compared_with_itself(tmp_path, offset):
+    case = wake_case(tmp_path, gain=0.49, offset=offset)
+    assert case["cycles"] == pytest.approx(2.48, abs=1e-3)
+
+
+def test_tail_current_at_release(tmp_path):
+    case = wake_case(tmp_path)
+    assert case["tail_pct"] == pytest.approx(90.0, abs=0.1)
+
+
+@pytest.mark.parametrize("missing", ["out_diff", "in_diff", "clk", "ready", "tail", "event_a"])
+def test_missing_column_fails(tmp_path, missing):
+    names, rows = wake_waveform()
+    keep = [index for index, name in enumerate(names) if name != missing]
+    write_wake(tmp_path, [names[index] for index in keep], [[row[index] for index in keep] for row in rows])
+    with pytest.raises(measure.MeasureError):
+        figures.wake(tmp_path)
+
+
+def test_garbled_column_fails(tmp_path):
+    names, rows = wake_waveform()
+    write_wake(tmp_path, names, rows)
+    lines = (tmp_path / "wake.txt").read_text().splitlines()
+    words = lines[1000].split()
+    words[1] = "0.4O"
+    lines[1000] = " ".join(words)
+    (tmp_path / "wake.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        figures.wake(tmp_path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        figures.wake(tmp_path)
