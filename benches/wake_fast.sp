@@ -40,6 +40,9 @@ VEE   event_e    0 pwl(0 0 52.25u 0 52.251u 1)
 .control
 set wr_singlescale
 set wr_vecnames
+* Print 15 digits, because the steps at a breakpoint can be closer than the
+* default digits show, and the figures refuse a time that does not rise.
+set numdgt=15
 run
 * the first stage's tail current, to show how far the bias has come at release
 let tail     = i(v.xdut.xota.vtail)
