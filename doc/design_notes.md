@@ -98,6 +98,21 @@ With mismatch the integrator's steps are not exactly the input times the nominal
 
 With mismatch the wake_fast figure of one sample moved between 2.5 and 6 cycles, because successive settled steps differed by about 0.5 mV against a band of 0.2 mV. With reltol at its default of 1e-3 the simulator's own step-to-step error is of that size. The decks that compare steps to the 0.1 % band (integrate, settle, wake and wake_align) set reltol to 1e-4; the same sample then read 2 to 2.5 cycles in all its cases, and the run took about 20 % longer.
 
-### 2.15 First step after release off by a few millivolts
+### 2.15 First released sample read one cycle late
 
-With reltol at 1e-4, the wake_fast mismatch run (10 samples at tt, signoff sim, schematic) read 2.48 cycles in six samples and 3.48 cycles in four. In those four, the first step after the release of rst differs from the instance's later steps by 0.25 mV to 3.2 mV, while every later step lies within 0.005 mV of its line. Without mismatch the same happens at ss_hot: in the full run of commit ff6ec43 the first step was off by 0.23 mV to 0.94 mV in several cases of wake_fast and wake_align, so the worst case read 3.48 cycles there. The error appears once, in the step that follows the opening of the reset switches, and that step is flat for its last 200 ns, so it is a one-time charge on Ci rather than slow settling. The reset switches open about 10 ns before phi2e rises at ss_hot (run of the wake_fast deck with the phase and reset nodes written out), so no sampled charge is lost through them. The cause was not isolated; the figure counts the sample as unsettled, and the rows are met at 3.48 cycles against 4.
+The wake figures first took each sample as a step from the output read before its phi2, so the first released sample was measured from the output during the reset. While rst shorts each Ci the output difference is not the integrator's state, and it drifts with the amplifier and the common-mode loops. In wake_fast at ss_hot (CI run of commit e8b959c, schematic) it moved from -0.205 mV at 14.2 us to -0.375 mV at 14.49 us. The first released step then read 0.39 mV off against a band of 0.2 mV, although the level that the sample reached (200.0104 mV) lay within 0.001 mV of the later levels of the same sign, and the figure read 3.48 cycles where the circuit gives 2.48. The same reading cost one cycle at ss_hot in wake_fast_alignment and in four of the ten mismatch samples. This note first put the error down to a one-time charge on Ci, which the runs do not show.
+
+The figure now judges levels. The levels read after ready rises are fitted as a start level plus the running sum of gain times input plus offset, so a mismatch sample is compared with itself. A sample is settled when its level and every later one lie within 0.1 % of the output step of a fit made on the samples after it (on the last four near the end of a case). A sample read while ready is low never counts (2.7). The wake benches now drive the 0.8 V input of the settling rows, alternating in sign, so the band is 0.4 mV.
+
+The table gives each row's worst figures before the repair (CI run of commit e8b959c, inputs of 0.4 V) and after (signoff sim of the repaired benches on the schematic at every corner, and of wake_fast's ten mismatch samples at tt), with the largest distance of a first released level from its fit.
+
+| Row                 | Before                                    | After                               | First released level from its fit |
+|---------------------|-------------------------------------------|-------------------------------------|-----------------------------------|
+| wake_fast           | 2.48 cycles at tt, 3.48 at ss_hot         | 2.48 cycles at every corner         | 0.0041 mV                         |
+| wake_fast_mismatch  | 1.52 to 3.48 cycles                       | 1.52 to 2.48 cycles                 | 0.034 mV                          |
+| wake_fast_alignment | 1.61 to 2.73 cycles at tt, 3.48 at ss_hot | 1.61 to 2.48 cycles at every corner | 0.0024 mV                         |
+| wake_slow           | 2.49 cycles at every corner               | 2.49 cycles at every corner         | 0.049 mV                          |
+
+The largest distances in slow mode, at the cold corners, are of the order of reltol (1e-4) times the 0.4 V level, and every one is under an eighth of the band. The extracted core was not run.
+
+When ready rises in fast mode the first stage's tail current (release_tail_pct) is still under 95 % of its final value at ss_cold (74.6 % to 82.8 %), at ss_hot (86.0 % to 90.9 %), in one alignment at tt (93.8 %) and in two mismatch samples (91.2 % and 94.9 %). In every one of these cases the first released level lies within 0.0073 mV of its fit, against the band of 0.4 mV, so the first integration settles on the rising bias and bias_ok stays where it is. In slow mode the tail is at 96.3 % or more.
