@@ -18,12 +18,12 @@ import klayout.db as db
 # width and the schematic was simulated in the widest bin.
 #   device      type   W       L      fingers
 DEVICES = {
-    "XM1A/B": ("n",   16.0,   1.5,   2),
-    "XM0":    ("n",   28.0,   2.0,   2),
-    "XM2A/B": ("p",   64.0,   2.0,   4),
-    "XM3A/B": ("p",   36.0,   0.5,   2),
-    "XM4A/B": ("n",   18.0,   0.5,   2),
-    "XM5A/B": ("n",   18.0,   2.0,   2),
+    "XM1A/B": ("n",   64.0,   1.5,   8),
+    "XM0":    ("n",   40.0,   2.0,   4),
+    "XM2A/B": ("p",   88.0,   2.0,   8),
+    "XM3A/B": ("p",   48.0,   0.5,   4),
+    "XM4A/B": ("n",   24.0,   0.5,   2),
+    "XM5A/B": ("n",   24.0,   4.0,   2),
     "XMPA/B": ("p",  120.0,   0.25, 12),
     "XMSA/B": ("p",   10.0,   0.25,  1),
     "XMCA/B": ("n",   16.0,   0.5,   2),
