@@ -140,6 +140,89 @@ Findings of the plan's review
      - ac_fast and ac_slow print mirror_pole_mhz at every corner, ff_cold
        included. Full run.
 
+Findings of the plan's second review
+====================================
+
+The second review read the plan's sections on the drawn core, the model, the
+sequencer flow and the planted faults, with the first whole circuit as built.
+"Full run" in this table means ``signoff run signoff/cisora.toml`` with the
+drawn core extracted (FULLRUN).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 30 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Bench, row or run
+   * - 13
+     - With a layout key on ota_core every bench simulates Magic's flat
+       netlist, so a deck that names a device inside the core (the op point
+       of ac_fast and ac_slow, the tail current of the wake benches) and the
+       mirror-path copy of second_stage void the run.
+     - high
+     - The tail's source is the core's port tails, read by the 0 V source
+       VTAIL in ota. The headroom and mirror-share rows read op_fast and
+       op_slow, which build the amplifier from the core's schematic
+       (first_stage and second_stage) because a capacitance-only extraction
+       leaves the DC point unchanged. open_loop includes second_stage for the
+       mirror path.
+     - Every row of both configurations, with ota_core simulated from its
+       layout. Full run, and ``signoff run signoff/ota_core.toml``.
+   * - 14
+     - The core's ideal wire-load capacitors fail LVS.
+     - medium
+     - ota_core, first_stage and second_stage hold no wire loads; the
+       extraction gives the wiring instead. The blocks that stay schematic
+       keep theirs.
+     - lvs of ``signoff/ota_core.toml``.
+   * - 15
+     - A circuit fault planted in the core's SPICE changes nothing that is
+       simulated once the core is drawn; a halved tail refits the model.
+     - high
+     - The circuit fault sits in the bias generator, which stays schematic:
+       the power-down switch of the reference diode held closed. The layout
+       fault patches layout/ota_core.py (the sense device of one side takes
+       its gate from its own side's o1) and rebuilds. The fault that must
+       move a model figure waits for the model.
+     - [[fault]] reference_switch_closed (row powerdown) and
+       sense_same_side (lvs of ota_core). The model's fault is an open item.
+   * - 16
+     - A slew-then-one-pole model with wc = beta x 2 pi x UGB misses 10 %.
+     - high
+     - Not built yet: the model will carry t0 from the phase generator and a
+       time constant and slew rate fitted from a closed-loop block run.
+     - Row model_settle (open item).
+   * - 17
+     - The wake figure read the first released sample one cycle late, from
+       an output that is not the integrator's state during the reset.
+     - high
+     - Each released level is fitted as a start level plus the running sum
+       of gain times input plus offset, and judged against that fit. The wake
+       benches drive the 0.8 V input of the settling rows (design notes,
+       2.15).
+     - Unit tests in tests/test_wake.py (a wandering reset output with a
+       right first level gives the earlier cycle, a first level 1 mV off the
+       later one); wake_fast, wake_fast_mismatch, wake_fast_alignment and
+       wake_slow. Full run.
+   * - 18
+     - make seq-tb failed on a failing figure, so signoff saw a crash and
+       not a figure.
+     - medium
+     - seq-tb prints its figures and fails only when the simulation could
+       not run (compile error, vvp's own failure, no figure lines).
+     - Rows seq_bench and seq_reset. The planted logic fault that must move
+       them comes with the sequencer's flow.
+
+The review's two further figures were followed up as well. The input noise
+now meets its stretch limit at every corner (design notes, 1.9). The first
+stage's tail current is under 95 % of its final value when ready rises in
+fast mode at ss_cold and ss_hot, and in every such case the first released
+level lies within 0.0073 mV of its fit against a band of 0.4 mV (design
+notes, 2.15), so bias_ok was left where it is.
+
 Cases of the second review
 ==========================
 

@@ -132,7 +132,7 @@ The offset bench first closed the amplifier through the same 10 MOhm and 1 F as 
 
 ### 2.13 Mismatch offset read as an unsettled wake-up
 
-With mismatch the integrator's steps are not exactly the input times the nominal gain, because the offset adds to every step. The wake figures took each expected step as the input times the mean gain of the last four cycles. They now fit a line (slope and offset) through the last four cycles' inputs and steps, so a mismatch sample is compared with itself.
+With mismatch the integrator's steps are not exactly the input times the nominal gain, because the offset adds to every step. The wake figures took each expected step as the input times the mean gain of the last four cycles. A line (slope and offset) through the last four cycles' inputs and steps then compared a mismatch sample with itself. The figure now fits the released levels as a start level plus the running sum of gain times input plus offset (2.15), which keeps that property.
 
 ### 2.14 Simulator error larger than the 0.1 % band
 
@@ -144,7 +144,7 @@ The wake figures first took each sample as a step from the output read before it
 
 The figure now judges levels. The levels read after ready rises are fitted as a start level plus the running sum of gain times input plus offset, so a mismatch sample is compared with itself. A sample is settled when its level and every later one lie within 0.1 % of the output step of a fit made on the samples after it (on the last four near the end of a case). A sample read while ready is low never counts (2.7). The wake benches now drive the 0.8 V input of the settling rows, alternating in sign, so the band is 0.4 mV.
 
-The table gives each row's worst figures before the repair (CI run of commit e8b959c, inputs of 0.4 V) and after (signoff sim of the repaired benches on the schematic at every corner, and of wake_fast's ten mismatch samples at tt), with the largest distance of a first released level from its fit.
+The table gives each row's worst figures before the repair (CI run of commit e8b959c, inputs of 0.4 V) and after (signoff sim of the repaired benches on the schematic of commit 1394718, before the first stage was resized for noise (1.9), at every corner, and of wake_fast's ten mismatch samples at tt), with the largest distance of a first released level from its fit.
 
 | Row                 | Before                                    | After                               | First released level from its fit |
 |---------------------|-------------------------------------------|-------------------------------------|-----------------------------------|
@@ -156,3 +156,33 @@ The table gives each row's worst figures before the repair (CI run of commit e8b
 The largest distances in slow mode, at the cold corners, are of the order of reltol (1e-4) times the 0.4 V level, and every one is under an eighth of the band. The extracted core was not run.
 
 When ready rises in fast mode the first stage's tail current (release_tail_pct) is still under 95 % of its final value at ss_cold (74.6 % to 82.8 %), at ss_hot (86.0 % to 90.9 %), in one alignment at tt (93.8 %) and in two mismatch samples (91.2 % and 94.9 %). In every one of these cases the first released level lies within 0.0073 mV of its fit, against the band of 0.4 mV, so the first integration settles on the rising bias and bias_ok stays where it is. In slow mode the tail is at 96.3 % or more.
+
+### 2.16 Time points of the wake waveforms printed as equal
+
+wake_align at ss_hot was voided with "the scale time does not rise". Two time points at a breakpoint, about 1e-16 s apart, were written as the same number with wrdata's default digits. The wake decks now set numdgt to 15. The integrate and settle decks still write with the default digits and have not shown the fault.
+
+## 3 Layout
+
+### 3.1 o1p shorted to o1n
+
+The first LVS run found o1p and o1n as one net. The right pull-up's gate track had been routed left across the left one's track, because the script decided whether a bar was a right-hand copy from the track's end with its margin included. It now decides from the bar's own extent.
+
+### 3.2 A floating input gate and floating MIM top plates
+
+In the cross-coupled rows of the input pair the vip fingers lay right of the centre, where the script took them for mirrored copies, so one gate was left unconnected. Those rows now name the net of both directions. Once the core grew, the MIM stacks no longer reached their top-plate strap and bottom-plate tab. They are now centred on the output stage's NMOS row.
+
+### 3.3 Latch-up spacing of the middle rows
+
+Magic's rules LU.2 and LU.3 failed, because NMOS diffusion must lie within 15 um of a p-tap and PMOS diffusion within 15 um of an n-tap, and the ring and the end taps left the middle rows about 20 um away. p-tap strips now run between the NMOS rows, and n-tap strips run along both sides of the n-well rows.
+
+### 3.4 Doubled contacts, li spacing and tap enclosure
+
+Contacts were drawn twice where tap pieces overlapped at the ring corners (ct.1_b, licon.2, mcon.2), so the pieces now abut and their contacts keep 0.25 um from the ends. The li bars of neighbouring gate bars at the pull-up centre were 0.15 um apart (li.3), so a bar's li now ends 0.165 um beyond its outer contact and a tap's li covers the whole tap. A tap of 0.4 um enclosed its licon by 0.115 um against Magic's 0.12 um (licon.7), so taps are 0.5 um wide.
+
+### 3.5 Extracted core lost 3 dB of gain and 35 ns of settling
+
+The first extraction read 3 dB less gain than the schematic and settled in 152 ns at tt against 116.7 ns. Magic extracts every finger as its own device, and the kit's models are binned on width with edges at 1, 3, 5 and 7 um, so fingers of 3.5 um to 6.25 um were simulated with other bins than the schematic's single wide device. An extraction with its capacitors removed still settled in 138 ns to 143 ns, so the bins and not the wiring caused most of the loss. Every finger of a device wider than 7 um is now more than 7 um wide.
+
+### 3.6 Wiring capacitance across Cc and between the o1 nodes
+
+met4 over the whole MIM stack added 94 fF from outp to nullp, in parallel with Cc. It now covers only strips over the via3 columns, which leaves 67 fF that each capm unit adds by itself. o1p and o1n were coupled by 14 fF through neighbouring trunks and tracks, so the vdd rail now runs between the o1 trunks and a vdd track lies between the o1 tracks in the folding row, which leaves 0.58 fF. The extracted o1p and o1n then carry 68.5 fF and 68.6 fF and each output 119.5 fF (extraction of commit 0f6a94a, before the first stage was resized).
