@@ -78,7 +78,7 @@ With the third attempt (signoff sim on the schematic of de265e5) the input pair 
 | power_fast | at most 3 mW | 1.248 | | 1.342 | |
 | power_slow | at most 0.8 mW | 0.333 | | 0.363 | |
 
-The mismatch rows at tt (de265e5) read 56.8 ns to 82.5 ns of fast settling, 109.3 dB to 110.3 dB of fast gain, a mirror share of 10.4 % to 17.0 % (10.4 % to 16.5 % on 80ddb33) and 8.3 % to 9.3 % of common-mode overshoot. Start-up read 0.40 us at tt, ss_cold and ff_cold, power-down 0.117 uA at ff_hot, the gain error 0.0006 % to 0.0008 % at tt, ss_cold and ss_hot, wake_fast 2.52 cycles at ss_hot, wake_fast_mismatch 1.52 to 2.48 cycles at tt and wake_slow 2.49 cycles at tt. wake_align and the other corners of the wake and integrate benches were not rerun.
+The mismatch rows at tt (de265e5) read 56.8 ns to 82.5 ns of fast settling, 109.3 dB to 110.3 dB of fast gain, a mirror share of 10.4 % to 17.0 % (10.4 % to 16.5 % on 80ddb33) and 8.3 % to 9.3 % of common-mode overshoot. Start-up read 0.40 us at tt, ss_cold and ff_cold, power-down 0.117 uA at ff_hot, the gain error 0.0006 % to 0.0008 % at tt, ss_cold and ss_hot, wake_fast 2.52 cycles at ss_hot, wake_fast_mismatch 1.52 to 2.48 cycles at tt, wake_fast_alignment 2.48 cycles at ss_hot and wake_slow 2.49 cycles at tt. The other corners of the wake and integrate benches were not rerun.
 
 ## 2 Benches and simulation
 
