@@ -161,6 +161,10 @@ When ready rises in fast mode the first stage's tail current (release_tail_pct) 
 
 wake_align at ss_hot was voided with "the scale time does not rise". Two time points at a breakpoint, about 1e-16 s apart, were written as the same number with wrdata's default digits. The wake decks now set numdgt to 15. The integrate and settle decks still write with the default digits and have not shown the fault.
 
+### 2.17 Offset bench without an amplifier
+
+When the amplifier instance moved out of the shared open-loop bench into each deck, the offset deck was left without one. It then simulated no amplifier and printed about 1e-13 mV, which the offset row took as a figure because it has no limit. The offset deck now places the amplifier as the ac and noise decks do. With that deck, 30 mismatch samples at tt gave a sigma of 0.744 mV on the resized schematic (signoff sim), against 1.31 mV before the resize.
+
 ## 3 Layout
 
 ### 3.1 o1p shorted to o1n
