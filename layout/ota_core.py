@@ -301,20 +301,18 @@ def row_devices(name):
         sides = [side_device("XM3A/B", "o1p", "foldp", "vbpc") + ({"vbpc": ("top", 0)},)]
         return centre, sides, ("n", "vdd")
     if name in ("N1a", "N1b"):
-        # Cross-coupled pair in two rows, each the other's mirror image. A
-        # row starts with one finger, then pairs of fingers sharing a drain.
+        # Cross-coupled pair in two rows, each the other's mirror image, of
+        # pairs of fingers sharing a drain. Both row ends are tail, so the
+        # dummies load the common source and not the folding nodes.
         kind, wf, length, fingers = size("XM1A/B")
         first, second = ("A", "B") if name == "N1a" else ("B", "A")
-        letters, pair = first, second
-        while len(letters) < fingers:
-            letters += pair * min(2, fingers - len(letters))
-            pair = first if pair == second else second
+        letters = ((first * 2 + second * 2) * fingers)[:fingers]
         net = {"A": ("vip", "foldp"), "B": ("vin", "foldn")}
         gates = ["tie"] + [net[letter][0] for letter in letters] + ["tie"]
-        terms = [net[letters[0]][1]] * 2
-        for i, letter in enumerate(letters, 1):
-            terms.append("tail" if i % 2 else net[letter][1])
-        terms.append(terms[-1])
+        terms = ["tail"]
+        for strip in range(1, fingers + 2):
+            terms.append("tail" if strip % 2 else net[letters[strip - 1]][1])
+        terms.append("tail")
         return [(kind, wf, length, gates, terms, {"vip": ("bottom", 0), "vin": ("top", 0)})], [], None
     if name == "N0":
         kind, wf, length, fingers = size("XM0")
