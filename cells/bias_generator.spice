@@ -51,7 +51,7 @@ XDR1  vref1       vref1    vdd         vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.25
 * of it, which costs 30 degrees of margin in slow mode. Here the follower turns
 * off instead and its pull-up takes vrz to the rail.
 XDR2  vref1_copy  vref1_copy vdd       vdd  sky130_fd_pr__pfet_01v8 w=4   l=0.25 ad=1.16  as=1.16  pd=8.58   ps=8.58   $ matched to XDR1
-XDRZ  rz_sense    vrz      vref1_copy  vss  sky130_fd_pr__nfet_01v8 w=1   l=1    ad=0.29  as=0.29  pd=2.58   ps=2.58   $ nulling-resistor replica
+XDRZ  rz_sense    vrz      vref1_copy  vss  sky130_fd_pr__nfet_01v8 w=1.5 l=1    ad=0.44  as=0.44  pd=3.58   ps=3.58   $ nulling-resistor replica, scaled with XMRA so that vrz needs less overdrive
 XPRZ  rz_sense    vbp      vdd         vdd  sky130_fd_pr__pfet_01v8 w=4   l=2    ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 2.4 uA, so 1.7 uA in XDRZ matches a 2 uA diode
 XPLS  rz_follow   rz_follow rz_sense   rz_sense sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ own n-well; low VSG keeps XDRZ saturated
 XNLS  rz_follow   vbn      vss         vss  sky130_fd_pr__nfet_01v8 w=2   l=6    ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 0.7 uA shifter current

@@ -36,13 +36,13 @@ XCCA1 outp nullp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ Cc 2 pF as four 0.5 
 XCCA2 outp nullp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCCA3 outp nullp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCCA4 outp nullp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XMRA  nullp vrz o1p vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 2.7 kOhm fast from the vrz replica
+XMRA  nullp vrz o1p vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 2.7 kOhm fast from the vrz replica; wide enough to reach its target at ff_hot in slow mode
 
 XCCB1 outn nulln sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCCB2 outn nulln sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCCB3 outn nulln sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XCCB4 outn nulln sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
-XMRB  nulln vrz o1n vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matched to XMRA
+XMRB  nulln vrz o1n vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XMRA
 
 * ------------------------------------------------------------------------------
 * Power-down clamps: with the bias off nothing holds o1, and a low o1 turns on
