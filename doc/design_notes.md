@@ -1,6 +1,6 @@
 # Cisora design notes
 
-Each entry is a failure met while the first circuit was designed, with its cause and its fix. Figures are from the schematic at tt unless a corner is named.
+Each entry is a failure met while the circuit was designed or its core was drawn, with its cause and its fix. Figures are from the schematic at tt unless an entry names a corner or the extracted core.
 
 ## 1 Circuit
 
@@ -79,6 +79,18 @@ With the third attempt (signoff sim on the schematic of de265e5) the input pair 
 | power_slow | at most 0.8 mW | 0.333 | | 0.363 | |
 
 The mismatch rows at tt (de265e5) read 56.8 ns to 82.5 ns of fast settling, 109.3 dB to 110.3 dB of fast gain, a mirror share of 10.4 % to 17.0 % (10.4 % to 16.5 % on 80ddb33) and 8.3 % to 9.3 % of common-mode overshoot. Start-up read 0.40 us at tt, ss_cold and ff_cold, power-down 0.117 uA at ff_hot, the gain error 0.0006 % to 0.0008 % at tt, ss_cold and ss_hot, wake_fast 2.52 cycles at ss_hot, wake_fast_mismatch 1.52 to 2.48 cycles at tt, wake_fast_alignment 2.48 cycles at ss_hot and wake_slow 2.49 cycles at tt. The other corners of the wake and integrate benches were not rerun.
+
+### 1.10 Slow-mode phase margin of 47 degrees at ff_hot on the extracted core
+
+The first sign-off run with the core simulated from its layout (signoff run of commit aba716b, extracted core) read pm_slow 47.5 degrees at ff_hot against 55, where signoff sim of the core's schematic read 67.9 degrees. Every other corner of both modes kept 60 degrees or more. At ff_hot in slow mode the Rz replica asks for vrz above vdd, so vrz sits at the rail and Rz cannot fall to its target (1.3). Rz is then too large, the left-half-plane zero falls to a few megahertz, and the gain bump that it makes pushed the crossing from 12.9 MHz to 14.2 MHz, into the second pole pair. The extracted core sat 17 mV higher on o1 (1.248 V against 1.231 V), which took 17 mV more from the gate drive of XMRA, and its o1 and folding-node capacitances took a further 7 degrees (the same run with every extracted wiring capacitor removed read 54.6 degrees). The input pair's dummies had also been tied to the folding nodes (3.7).
+
+XMRA and XMRB were widened from 12 um to 16 um, and the replica XDRZ with them, so that the replica sets the same Rz with less overdrive and vrz comes off the rail. The table gives the attempts, each run with signoff sim of ac_fast and ac_slow on the extracted core at every corner (no mismatch samples).
+
+| Attempt | XMRA, XDRZ     | pm_fast, worst     | pm_slow, worst     | Outcome |
+|---------|----------------|--------------------|--------------------|---------|
+| 0       | 12 um, 1 um    | 62.5 deg, ff_hot   | 49.3 deg, ff_hot   | Missed pm_slow |
+| 1       | 16 um, 1.78 um | 56.5 deg, ff_hot   | 61.8 deg, ff_cold  | Dropped, because the narrow replica lost less width than the 1 um one, so Rz rose in fast mode |
+| 2       | 16 um, 1.5 um  | 61.5 deg, ff_hot   | 63.4 deg, ff_hot   | Kept |
 
 ## 2 Benches and simulation
 
@@ -190,3 +202,7 @@ The first extraction read 3 dB less gain than the schematic and settled in 152 n
 ### 3.6 Wiring capacitance across Cc and between the o1 nodes
 
 met4 over the whole MIM stack added 94 fF from outp to nullp, in parallel with Cc. It now covers only strips over the via3 columns, which leaves 67 fF that each capm unit adds by itself. o1p and o1n were coupled by 14 fF through neighbouring trunks and tracks, so the vdd rail now runs between the o1 trunks and a vdd track lies between the o1 tracks in the folding row, which leaves 0.58 fF. The extracted o1p and o1n then carry 68.5 fF and 68.6 fF and each output 119.5 fF (extraction of commit 0f6a94a, before the first stage was resized).
+
+### 3.7 Input-pair dummies on the folding nodes
+
+Each row of the cross-coupled input pair began with one finger, so its end diffusions were drains and the dummies beside them were tied to foldp and foldn. Two dummies of 8 um by 1.5 um put about 0.2 pF of gate capacitance on each folding node, whose pole sits low in slow mode. The rows are now made of finger pairs that share a drain, so both ends are tail and the dummies load the common source. pm_slow at ff_hot on the extracted core moved from 47.5 degrees to 49.3 degrees (signoff sim), and the rest of the loss was mended in the second stage (1.10).
