@@ -8,13 +8,13 @@ case, its severity, the fix in the circuit, logic or benches, and the bench,
 row or run that covers it. The second part holds the cases of a second review
 of the plan that held for the plan, with what was simulated to show them.
 
-Every figure below comes from the schematic (kind models: no block is drawn
-yet) and names its run. "Full run" means ``signoff run signoff/cisora.toml``
-on the circuit of commit ff6ec43, every corner of the configuration
-(tt, ss_cold, ss_hot, ff_cold, ff_hot) and its fixed-seed mismatch samples at
-tt. Nothing here was run on an extracted netlist: the drawn core, the model
-and the sequencer's OpenROAD flow are not built, and every part that belongs
-to them is on signoff/pending.
+The figures of the first table come from the schematic and name their run.
+"Full run" there means ``signoff run signoff/cisora.toml`` on the circuit of
+commit ff6ec43, every corner of the configuration (tt, ss_cold, ss_hot,
+ff_cold, ff_hot) and its fixed-seed mismatch samples at tt. The rows that
+these findings name are now held on the drawn and extracted core (second
+table). The model and the sequencer's OpenROAD flow are not built, and every
+part that belongs to them is on signoff/pending.
 
 Findings of the plan's review
 =============================
@@ -76,8 +76,10 @@ Findings of the plan's review
      - Triode Rz whose gate vrz comes from a replica, putting the zero near
        p2 in both modes; vrz servoed to the rail at ff_hot (design notes,
        1.3).
-     - Rows pm_fast and pm_slow at every corner, ff_cold included. Full run,
-       schematic only; the extracted core is not drawn yet (pending).
+     - Rows pm_fast and pm_slow at every corner, ff_cold included, on the
+       extracted core; pm_fast also in ``signoff/ota_core.toml``. At ff_hot
+       in slow mode the extracted core first read 47.5 degrees, mended by a
+       wider Rz (design notes, 1.10).
    * - 6
      - ff_hot power-down: the reference keeps 10 uA flowing into iref.
      - high
@@ -85,8 +87,9 @@ Findings of the plan's review
        switch opens the diode path in power-down so iref rises to vdd.
        The amplifier's o1 nodes are clamped to vdd in power-down (design
        notes, 1.2).
-     - Row powerdown at ff_hot, printing idd_ua and iref_v. The planted case
-       with the switch held closed is not built yet (pending, faults).
+     - Row powerdown at ff_hot, printing idd_ua and iref_v. The planted
+       fault reference_switch_closed holds the switch closed and reads
+       10.2 uA (signoff sim, schematic), so powerdown catches it.
    * - 7
      - ss_cold, slow mode: a hold of N = 0 was shorter than the bias start
        and the loops' settling.
@@ -127,12 +130,12 @@ Findings of the plan's review
    * - 11
      - Flicker noise of the folding devices was not budgeted.
      - medium
-     - Input pair at L = 1.5 um, PMOS folding sources and NMOS sinks at
-       L = 2 um.
+     - Input pair at L = 1.5 um, PMOS folding sources at L = 2 um. The
+       first circuit still missed the stretch limit, so the pair was widened
+       to 64 um, the tail and folding currents raised and the sinks made
+       4 um long (design notes, 1.9).
      - Rows noise_fast and noise_slow (stretch) at every corner; the benches
        print the eight largest shares of the output noise power at 100 kHz.
-       Slow mode misses the stretch limit (see the results table in the
-       README).
    * - 12
      - The nonlinear mirror's internal node puts a pole inside the loop.
      - medium
