@@ -206,3 +206,23 @@ met4 over the whole MIM stack added 94 fF from outp to nullp, in parallel with C
 ### 3.7 Input-pair dummies on the folding nodes
 
 Each row of the cross-coupled input pair began with one finger, so its end diffusions were drains and the dummies beside them were tied to foldp and foldn. Two dummies of 8 um by 1.5 um put about 0.2 pF of gate capacitance on each folding node, whose pole sits low in slow mode. The rows are now made of finger pairs that share a drain, so both ends are tail and the dummies load the common source. pm_slow at ff_hot on the extracted core moved from 47.5 degrees to 49.3 degrees (signoff sim), and the rest of the loss was mended in the second stage (1.10).
+
+## 4 Crossings
+
+Each block's shortest bench was run once, outside CI, at three crossings that the specification's ranges allow: ss at 1.62 V and -40 C with low passives, ff at 1.98 V and -40 C with high passives, and ff at 85 C with the supply at 1.62 V. The run was `make crossings` (signoff run of benches/crossings.toml on commit e099963, core extracted, other blocks schematic, no mismatch samples), which held every figure to the same limit as the sign-off configuration and ended SIGNOFF PASS. No block stopped working and no row was missed, so no case was added as a row. The closest figure is the fast-mode phase margin with low passives at ss_cold, 57.3 degrees against 55, where the low MIM capacitance raises the bandwidth.
+
+The table gives the worst figure of each row at each crossing.
+
+| Row (bench)                  | Limit            | ss, 1.62 V, -40 C, passives low | ff, 1.98 V, -40 C, passives high | ff, 1.62 V, 85 C |
+|------------------------------|------------------|---------------------------------|----------------------------------|------------------|
+| headroom_fast (op_fast)      | at least 50 mV   | 122.1 mV                        | 137.3 mV                         | 152.5 mV         |
+| mirror_share_fast (op_fast)  | at most 20 %     | 12.1 %                          | 14.2 %                           | 14.1 %           |
+| gain_fast (ac_fast)          | at least 80 dB   | 106.8 dB                        | 108.6 dB                         | 103.4 dB         |
+| pm_fast (ac_fast)            | at least 55 deg  | 57.3 deg                        | 68.8 deg                         | 64.2 deg         |
+| cm1_pm_fast (cm_fast)        | at least 45 deg  | 69.3 deg                        | 85.2 deg                         | 80.1 deg         |
+| cm2_pm_fast (cm_fast)        | at least 45 deg  | 78.2 deg                        | 92.6 deg                         | 91.6 deg         |
+| cm_step_fast (cm_fast)       | at most 25 %     | 12.6 %                          | 6.3 %                            | 7.8 %            |
+| startup (startup)            | at most 2 us     | 0.40 us                         | 0.40 us                          | 0.40 us          |
+| switch_ron_c (switches)      | at most 5 ns     | 3.08 ns                         | 1.65 ns                          | 3.42 ns          |
+| settle_fast (settle_fast)    | at most 200 ns   | 73.5 ns                         | 90.4 ns                          | 82.9 ns          |
+
