@@ -1,10 +1,10 @@
 # Cisora
 
-Cisora is the first integrator of a second-order, one-bit switched-capacitor delta-sigma ADC for a sensor-interface chip, in SKY130. It is a fully differential, bottom-plate sampled integrator with 2 pF sampling and 4 pF integrating MIM capacitors per side, driving 20 pF per side. The amplifier is a folded cascode followed by a class-AB common-source stage whose pull-down is a nonlinear current mirror with its mirror device in triode, so the pull-down current grows with the square of the sensed current while slewing. Each stage has its own common-mode loop. A bias generator with start-up sets two speeds (fast at a 1 MHz clock, slow at 250 kHz) from a 10 uA reference and powers everything down between bursts. A SystemVerilog sequencer releases the bias, holds the integrator reset and the common-mode preset for one counted clock edge, then raises ready.
+Cisora is the first integrator of a second-order, one-bit switched-capacitor delta-sigma ADC for a sensor-interface chip, in SKY130. It is a fully differential, bottom-plate sampled integrator with 2 pF sampling and 4 pF integrating MIM capacitors per side, driving 20 pF per side. The amplifier is a folded cascode followed by a class-AB common-source stage whose pull-down is a nonlinear current mirror with its mirror device in triode, so the pull-down current grows with the square of the sensed current while slewing. Each stage has its own common-mode loop. A bias generator with start-up sets two speeds (fast at a 1 MHz clock, slow at 250 kHz) from a 10 uA reference and powers everything down between bursts. A SystemVerilog sequencer releases the bias, holds the integrator reset and the common-mode preset for one counted clock edge, then raises ready. The amplifier core is drawn by a klayout.db script and is simulated from its extraction in every sign-off row.
 
 ## 1 Block diagram
 
-The blocks and the signals between them are shown below. Every block is a hand-written SPICE subcircuit in cells/; the sequencer is in rtl/ and runs with the transistors through d_cosim and Verilator.
+The blocks and the signals between them are shown below. Every block is a hand-written SPICE subcircuit in cells/. The amplifier core (first_stage, second_stage, Cc, Rz and the power-down clamps) is also drawn, by layout/ota_core.py. The sequencer is in rtl/ and runs with the transistors through d_cosim and Verilator.
 
 ```
                  clk, en
@@ -44,69 +44,104 @@ The top cell `cisora` has these pins.
 
 ## 2 Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, and none from an extracted layout or a model, because neither is built yet. They were made by one run of `signoff run signoff/cisora.toml` on the circuit of commit ff6ec43 (the full run): five corners, tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with 10 fixed-seed mismatch samples at tt (30 for offset). The table gives the figure at tt and the worst figure over the corners, with its corner.
+The figures below come from one run of `signoff run signoff/cisora.toml` on the circuit of commit e099963 (27.9 minutes on 8 cores, SIGNOFF OPEN). In that run the amplifier core is simulated from its extracted layout (Magic, capacitance only), and the bias generator, both common-mode loops, the switch network and the kit cells from their schematics with junction areas and estimated wire loads. The rows that read op_fast and op_slow (headroom and mirror share) use the core's own schematic, because a capacitance-only extraction leaves the operating point where the schematic puts it. signoff labels each row of this configuration "schematic" because it holds schematic blocks; its notes list every block that was not extracted, and ota_core is not among them. Nothing here comes from the model, which is not built.
 
-| Row                         | Limit          | tt        | Worst, corner           | Met  |
-|-----------------------------|----------------|-----------|-------------------------|------|
-| function_tt, function (gain error of the whole integrator) | at most 1 % | 0.0009 % | 0.0019 %, ff_hot | yes |
-| settle_fast (0.1 %)         | at most 200 ns | 116.4 ns  | 161.8 ns, ss_hot        | yes  |
-| settle_fast_mismatch        | at most 200 ns | 99.2 ns to 126.3 ns | 126.3 ns, tt sample 6 | yes |
-| settle_slow (0.1 %)         | at most 800 ns | 308.2 ns  | 439.9 ns, ff_hot        | yes  |
-| gain_fast                   | at least 80 dB | 104.7 dB  | 102.2 dB, ff_hot        | yes  |
-| gain_fast_mismatch          | at least 80 dB | 104.4 dB to 105.4 dB | 104.4 dB, tt sample 6 | yes |
-| gain_slow                   | at least 80 dB | 99.3 dB   | 96.8 dB, ff_hot         | yes  |
-| pm_fast                     | at least 55 deg | 80.6 deg | 75.4 deg, ss_cold       | yes  |
-| pm_slow                     | at least 55 deg | 76.1 deg | 70.1 deg, ss_cold       | yes  |
-| cm1_pm_fast, cm2_pm_fast    | at least 45 deg | 96.4, 98.1 deg | 92.9 deg ss_cold, 94.6 deg ff_cold | yes |
-| cm1_pm_slow, cm2_pm_slow    | at least 45 deg | 94.8, 103.8 deg | 91.1 deg ss_cold, 99.3 deg ff_cold | yes |
-| cm_step_fast (overshoot)    | at most 25 %   | 6.3 %     | 7.5 %, ff_cold          | yes  |
-| cm_step_slow (overshoot)    | at most 25 %   | 10.1 %    | 10.7 %, ff_cold         | yes  |
-| startup (bias to 5 % of final) | at most 2 us | 0.40 us  | 0.40 us, ff_cold        | yes  |
-| wake_fast                   | at most 4 cycles | 2.48 cycles | 3.48 cycles, ss_hot | yes  |
-| wake_fast_mismatch          | at most 4 cycles | 1.52 to 3.48 cycles | 3.48 cycles, tt sample 1 | yes |
-| wake_slow                   | at most 4 cycles | 2.49 cycles | 2.49 cycles, every corner | yes |
-| power_fast (tt only)        | at most 3 mW   | 1.248 mW  |                         | yes  |
-| powerdown (ff_hot only)     | at most 2 uA   |           | 0.117 uA, ff_hot        | yes  |
-| power_slow (stretch, tt only) | at most 0.8 mW | 0.333 mW |                       | yes  |
-| noise_fast (stretch, estimate from .noise at 100 kHz) | at most 60 nV/rtHz | 57.2 nV/rtHz | 61.7 nV/rtHz, ss_hot | no |
-| noise_slow (stretch, estimate from .noise at 100 kHz) | at most 60 nV/rtHz | 69.2 nV/rtHz | 77.5 nV/rtHz, ss_hot | no |
-| offset (untrimmed, 30 samples) | no limit    | -2.34 mV to 3.47 mV | 3 sigma -4.49 mV and 5.09 mV | |
-| seq_bench, seq_reset (Icarus) | no failure, no unknown output | 0, 0 | | yes |
-| model_settle, model_sqnr    | within 10 %; reported | not built | | open |
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with passives high at ss and low at ff, and 10 fixed-seed mismatch samples at tt (30 for offset). The table gives the figure at tt and the worst figure with its corner.
+
+| Row                          | Limit            | tt              | Worst, corner                    | Met  |
+|------------------------------|------------------|-----------------|----------------------------------|------|
+| function_tt, function (gain error of the whole integrator) | at most 1 % | 0.00078 % | 0.0015 %, ff_hot | yes |
+| settle_fast (0.1 %)          | at most 200 ns   | 82.5 ns         | 117.6 ns, ss_hot                 | yes  |
+| settle_fast_mismatch         | at most 200 ns   | 67.8 to 90.0 ns | 90.0 ns, tt sample 6             | yes  |
+| settle_slow (0.1 %)          | at most 800 ns   | 220.1 ns        | 358.2 ns, ff_hot                 | yes  |
+| gain_fast                    | at least 80 dB   | 108.5 dB        | 105.6 dB, ff_hot                 | yes  |
+| gain_fast_mismatch           | at least 80 dB   | 108.3 to 108.8 dB | 108.3 dB, tt sample 5          | yes  |
+| gain_slow                    | at least 80 dB   | 101.6 dB        | 99.0 dB, ff_hot                  | yes  |
+| pm_fast                      | at least 55 deg  | 67.5 deg        | 61.5 deg, ff_hot                 | yes  |
+| pm_slow                      | at least 55 deg  | 70.6 deg        | 63.4 deg, ff_hot                 | yes  |
+| cm1_pm_fast, cm2_pm_fast     | at least 45 deg  | 79.2, 88.7 deg  | 74.6, 84.4 deg, ss_cold          | yes  |
+| cm1_pm_slow, cm2_pm_slow     | at least 45 deg  | 84.8, 94.1 deg  | 80.1, 88.8 deg, ss_cold          | yes  |
+| cm_step_fast (overshoot)     | at most 25 %     | 7.7 %           | 9.1 %, ff_cold                   | yes  |
+| cm_step_slow (overshoot)     | at most 25 %     | 10.6 %          | 11.2 %, ff_cold                  | yes  |
+| startup (bias to 5 % of final) | at most 2 us   | 0.40 us         | 0.40 us, ff_cold                 | yes  |
+| wake_fast                    | at most 4 cycles | 2.48 cycles     | 2.52 cycles, ss_hot              | yes  |
+| wake_fast_mismatch           | at most 4 cycles | 1.52 to 2.48 cycles | 2.48 cycles, tt sample 9     | yes  |
+| wake_slow                    | at most 4 cycles | 2.49 cycles     | 2.49 cycles, every corner        | yes  |
+| power_fast (tt only)         | at most 3 mW     | 1.26 mW         |                                  | yes  |
+| powerdown (ff_hot only)      | at most 2 uA     |                 | 0.118 uA, ff_hot                 | yes  |
+| power_slow (stretch, tt only) | at most 0.8 mW  | 0.326 mW        |                                  | yes  |
+| noise_fast (stretch, estimate from .noise at 100 kHz) | at most 60 nV/rtHz | 29.9 nV/rtHz | 33.4 nV/rtHz, ss_hot | yes |
+| noise_slow (stretch, estimate from .noise at 100 kHz) | at most 60 nV/rtHz | 44.7 nV/rtHz | 51.8 nV/rtHz, ss_hot | yes |
+| offset (untrimmed, 30 samples) | no limit       | 3 sigma -3.07 mV and 2.27 mV about the mean |          |      |
+| seq_bench, seq_reset (Icarus) | no failure, no unknown output | 0, 0 |                      | yes  |
+| model_settle, model_sqnr     | within 10 %; reported | not built  |                                  | open |
 | seq_setup, seq_hold, seq_drc, seq_antenna | no negative slack, no violation | not built | | open |
 
-The project adds rows of its own, which come from the design review and are held in CI like the others. The ss_hot corner of settle_fast_input_cm was added after the full run; its figure comes from `signoff sim signoff/cisora.toml settle_fast --corner ss_hot` on the same circuit.
+The project adds rows of its own, which come from the design review and are held in CI like the others.
 
-| Row                         | Limit          | tt        | Worst, corner           | Met  |
-|-----------------------------|----------------|-----------|-------------------------|------|
-| headroom_fast (smallest Vds minus Vdsat over the core) | at least 50 mV | 129.4 mV | 107.7 mV, ff_cold | yes |
-| headroom_slow               | at least 50 mV | 75.2 mV   | 65.1 mV, ff_cold        | yes  |
-| mirror_share_fast (mirror's share of the quiescent pull-down) | at most 20 % | 12.8 % | 14.2 %, ff_hot | yes |
-| mirror_share_slow           | at most 20 %   | 13.6 %    | 15.5 %, ff_cold         | yes  |
-| mirror_share_fast_mismatch  | at most 20 %   | 11.6 % to 14.5 % | 14.5 %, tt sample 10 | yes |
-| cm_step_fast_mismatch       | at most 25 %   | 6.26 % to 6.34 % | 6.34 %, tt sample 9 | yes |
-| settle_fast_input_cm (input common mode vcm -0.1 V and +0.1 V, ss_cold and ss_hot) | at most 200 ns | | 120.5 ns at ss_cold in the full run; 167.6 ns at ss_hot, vcm + 0.1 V | yes |
-| wake_fast_alignment (en at eight points of a clock period) | at most 4 cycles | 1.61 to 2.73 cycles | 3.48 cycles, ss_hot | yes |
-| switch_ron_c (worst switch Ron times its capacitor, ss_cold only) | at most 5 ns | | 3.12 ns, ss_cold (reset switch) | yes |
+| Row                          | Limit            | tt              | Worst, corner                    | Met  |
+|------------------------------|------------------|-----------------|----------------------------------|------|
+| headroom_fast (smallest Vds minus Vdsat, core schematic) | at least 50 mV | 168.5 mV | 122.1 mV, ss_cold | yes |
+| headroom_slow (core schematic) | at least 50 mV | 96.2 mV         | 82.0 mV, ff_cold                 | yes  |
+| mirror_share_fast (mirror's share of the quiescent pull-down, core schematic) | at most 20 % | 13.0 % | 14.6 %, ff_hot | yes |
+| mirror_share_slow (core schematic) | at most 20 % | 13.9 %        | 15.6 %, ff_cold                  | yes  |
+| mirror_share_fast_mismatch (core schematic) | at most 20 % | 10.4 % to 17.0 % | 17.0 %, tt sample 7 | yes |
+| cm_step_fast_mismatch        | at most 25 %     | 7.2 % to 8.9 %  | 8.9 %, tt sample 10              | yes  |
+| settle_fast_input_cm (input common mode vcm -0.1 V and +0.1 V, ss_cold and ss_hot) | at most 200 ns | | 119.8 ns, ss_hot, vcm + 0.1 V | yes |
+| wake_fast_alignment (en at eight points of a clock period) | at most 4 cycles | 1.60 to 2.48 cycles | 2.48 cycles, tt | yes |
+| switch_ron_c (worst switch Ron times its capacitor, ss_cold only) | at most 5 ns | | 3.10 ns, ss_cold (reset switch) | yes |
 
-Fast-mode noise misses its stretch limit at both hot corners and slow-mode noise at every corner; the noise benches print the largest contributors. In the wake figures, a first sample that differs from the same instance's later steps by more than 0.1 % of the step counts as unsettled. At ss_hot, and in four of the ten mismatch samples, the first step after the reset is released carries a one-time error of 0.25 mV to 3.2 mV, which costs one cycle (see the design notes). The sign-off itself ends in SIGNOFF OPEN, with the rows of the model and of the sequencer's flow on the list of open items.
+The wake figures judge each released sample by the level that it reaches against the same instance's later levels, fitted as a start level plus the running sum of gain times input plus offset, with the 0.8 V input of the settling rows and a band of 0.4 mV. Before this figure was repaired, the CI run of commit e8b959c read wake_fast as 2.48 cycles at tt and 3.48 at ss_hot, wake_fast_mismatch as 1.52 to 3.48 cycles and wake_fast_alignment as 3.48 cycles at ss_hot, one cycle late (design notes, 2.15). When ready rises in fast mode the first stage's tail current (release_tail_pct, printed by every wake run) is at 98 % or more at tt, ff_cold and ff_hot, at least 96.8 % at ss_hot and 93.0 % to 100 % at ss_cold. In every case the first released level lies within 0.02 mV of its fit against the 0.4 mV band, so the first sample is settled on the rising bias.
+
+### 2.1 Drawn core
+
+The drawn core is held in its own configuration, signoff/ota_core.toml, of kind analog. `signoff run signoff/ota_core.toml` on commit e099963 ended SIGNOFF PASS: zero errors in KLayout's deck and in Magic's full rules, an LVS match in netgen, capacitance-only extraction (16,444 um2), and the row pm_fast on the extracted core at every corner (tt 67.5, ss_cold 66.3, ss_hot 73.2, ff_cold 61.8, ff_hot 61.5 degrees, at least 55). The planted layout fault is caught by LVS there.
+
+![Drawn amplifier core](doc/ota_core_layout.png)
+
+The input pair is cross-coupled in two rows of finger pairs with dummies on the tail, the folding sources are interdigitated with dummies in one n-well row beside their cascodes, and each nonlinear mirror's triode and mirror devices sit side by side. The Miller capacitors are at the outer edges with Rz beside them, and both halves are mirror images. Every finger of a device wider than 7 um is more than 7 um wide, because the kit's models are binned on the finger's width (design notes, 3.5).
+
+The shift from schematic to extracted core was read on the same circuit (commit e099963). The schematic figures come from `signoff sim ... --schematic` without mismatch samples, and the extracted ones from the full run above.
+
+| Row         | Schematic, tt | Extracted, tt | Schematic, worst     | Extracted, worst     |
+|-------------|---------------|---------------|----------------------|----------------------|
+| settle_fast | 72.8 ns       | 82.5 ns       | 107.1 ns, ss_hot     | 117.6 ns, ss_hot     |
+| gain_fast   | 109.6 dB      | 108.5 dB      | 106.7 dB, ff_hot     | 105.6 dB, ff_hot     |
+| pm_fast     | 70.2 deg      | 67.5 deg      | 65.2 deg, ff_cold    | 61.5 deg, ff_hot     |
+
+### 2.2 Crossings
+
+Each block's shortest bench was run once at three crossings of the ranges by `make crossings` on commit e099963, outside CI: ss at 1.62 V and -40 C with low passives, ff at 1.98 V and -40 C with high passives, and ff at 85 C and 1.62 V. Every row held (SIGNOFF PASS of benches/crossings.toml), and the closest figure was pm_fast at 57.3 degrees with low passives at ss. The figures are in the design notes, section 4.
+
+### 2.3 Planted faults
+
+Two planted faults are entries of the sign-off, each a patch that signoff applies to a copy. Both were caught in the runs above.
+
+| Fault                   | Patch                                     | Caught by                    |
+|-------------------------|-------------------------------------------|------------------------------|
+| reference_switch_closed | The power-down switch of the reference diode has its gate on vdd | powerdown (10.2 uA at ff_hot) |
+| sense_same_side         | The sense PMOS of the drawn core takes its gate from its own side's o1 | lvs of ota_core |
+
+The circuit fault that must move a figure of the model and the logic fault come with the model and the sequencer's flow.
 
 ## 3 Getting started
 
-The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 and the sky130A PDK under PDK_ROOT. It also needs `signoff`, the sign-off command, which runs the benches at every corner and holds each figure to its limit. Only a run that ends in SIGNOFF PASS is signed off; this first circuit ends in SIGNOFF OPEN, because the parts listed in signoff/pending are not built yet.
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, netgen, KLayout's Python module in $PYTHON_EXE, Python 3 and the sky130A PDK under PDK_ROOT. It also needs `signoff`, the sign-off command, which runs the benches at every corner, runs the layout checks, and holds each figure to its limit. Only a run that ends in SIGNOFF PASS is signed off. signoff/cisora.toml ends in SIGNOFF OPEN, because the parts listed in signoff/pending are not built yet.
 
 Two commands set everything up and run the main job, which is also the test that CI runs:
 
 ```
 make setup    # sequencer library for d_cosim, and a Python with pytest in build/venv
-make test     # unit tests of the measurements, signoff run on every configuration, open items
+make test     # unit tests of the measurements, the drawn core, signoff run on every configuration, open items
 ```
 
-`make test` runs the unit tests in tests/, then `signoff run` on every configuration in signoff/ except the limits files, then prints signoff/pending. The whole run takes about 20 minutes on 8 cores. `.ci/run` installs what is missing, builds from source and calls `make test`.
+`make test` runs the unit tests in tests/, draws the core, then runs `signoff run` on every configuration in signoff/ except the limits files, then prints signoff/pending. The whole run takes about 30 minutes on 8 cores. `.ci/run` installs what is missing, builds from source and calls `make test`.
+
+The open items (signoff/pending) are the model and its rows model_settle and model_sqnr, the sequencer's OpenROAD flow and its rows seq_setup, seq_hold, seq_drc and seq_antenna, the two planted faults that come with them, and the datasheet.
 
 ## 4 Make targets
 
-Single benches run through `signoff sim` at one corner. MODE is fast or slow; CORNER is tt, ss or ff, and TEMP (in C) above 27 selects the hot corner of that process, otherwise the cold one.
+Single benches run through `signoff sim` at one corner. MODE is fast or slow; CORNER is tt, ss or ff, and TEMP (in C) above 27 selects the hot corner of that process, otherwise the cold one. They simulate the extracted core, so `make layout` must have run first.
 
 | Target                                | Runs                                                        |
 |---------------------------------------|-------------------------------------------------------------|
@@ -114,20 +149,25 @@ Single benches run through `signoff sim` at one corner. MODE is fast or slow; CO
 | `make sim MODE=fast CORNER=ss TEMP=-40` | Closed-loop settling of the whole integrator              |
 | `make ac MODE=slow`                   | Open-loop gain and phase margin                             |
 | `make wake MODE=fast`                 | Enable to the first settled sample                          |
+| `make layout`                         | The drawn core, build/layout/ota_core.gds                   |
+| `make extract`                        | Extraction of the core, then `make sim` and `make ac` on it |
+| `make picture`                        | The core's picture in doc/                                  |
+| `make crossings`                      | Each block's shortest bench at the crossings of the ranges  |
 | `make seq-tb`                         | The sequencer's self-checking Icarus testbench              |
 | `make unit`                           | Unit tests of the measurement code                          |
 | `make test`                           | Unit tests, sign-off of every configuration, open items     |
 
-`make layout`, `make extract`, `make model` and `make seq` (the OpenROAD flow) are not built yet and stop with an error.
+`make model` and `make seq` (the OpenROAD flow) are not built yet and stop with an error.
 
 ## 5 Files
 
 | Folder   | Contents                                                                  |
 |----------|---------------------------------------------------------------------------|
 | cells/   | One SPICE subcircuit per block, with the top levels ota and cisora        |
+| layout/  | The klayout.db script of the drawn core and its picture script            |
 | rtl/     | The wake-up sequencer and its build rules                                 |
 | tb/      | The sequencer's Icarus testbench                                          |
-| benches/ | ngspice decks and the measurement code that reads their output            |
-| signoff/ | The sign-off configuration, the locked limits and the list of open items  |
-| doc/     | Design notes and the design review table                                  |
-| tests/   | Unit tests of the measurement code                                        |
+| benches/ | ngspice decks, the measurement code that reads their output, and the crossing configuration |
+| signoff/ | The sign-off configurations, the locked limits and the list of open items |
+| doc/     | Design notes, the design review table and the core's picture              |
+| tests/   | Unit tests of the measurement code and the planted faults                 |
