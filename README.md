@@ -88,10 +88,10 @@ The project adds rows of its own, which come from the design review and are held
 | mirror_share_fast_mismatch (core schematic) | at most 20 % | 10.4 % to 17.0 % | 17.0 %, tt sample 7 | yes |
 | cm_step_fast_mismatch        | at most 25 %     | 7.2 % to 8.9 %  | 8.9 %, tt sample 10              | yes  |
 | settle_fast_input_cm (input common mode vcm -0.1 V and +0.1 V, ss_cold and ss_hot) | at most 200 ns | | 119.8 ns, ss_hot, vcm + 0.1 V | yes |
-| wake_fast_alignment (en at eight points of a clock period) | at most 4 cycles | 1.60 to 2.48 cycles | 2.48 cycles, tt | yes |
+| wake_fast_alignment (en at eight points of a clock period) | at most 4 cycles | 1.60 to 2.48 cycles | 2.48 cycles, every corner | yes |
 | switch_ron_c (worst switch Ron times its capacitor, ss_cold only) | at most 5 ns | | 3.10 ns, ss_cold (reset switch) | yes |
 
-The wake figures judge each released sample by the level that it reaches against the same instance's later levels, fitted as a start level plus the running sum of gain times input plus offset, with the 0.8 V input of the settling rows and a band of 0.4 mV. Before this figure was repaired, the CI run of commit e8b959c read wake_fast as 2.48 cycles at tt and 3.48 at ss_hot, wake_fast_mismatch as 1.52 to 3.48 cycles and wake_fast_alignment as 3.48 cycles at ss_hot, one cycle late (design notes, 2.15). When ready rises in fast mode the first stage's tail current (release_tail_pct, printed by every wake run) is at 98 % or more at tt, ff_cold and ff_hot, at least 96.8 % at ss_hot and 93.0 % to 100 % at ss_cold. In every case the first released level lies within 0.02 mV of its fit against the 0.4 mV band, so the first sample is settled on the rising bias.
+The wake figures judge each released sample by the level that it reaches against the same instance's later levels, fitted as a start level plus the running sum of gain times input plus offset, with the 0.8 V input of the settling rows and a band of 0.4 mV. Before this figure was repaired, the CI run of commit e8b959c read wake_fast as 2.48 cycles at tt and 3.48 at ss_hot, wake_fast_mismatch as 1.52 to 3.48 cycles and wake_fast_alignment as 3.48 cycles at ss_hot, one cycle late (design notes, 2.15). When ready rises in fast mode the first stage's tail current (release_tail_pct, printed by every wake run) is at 98 % or more at tt (97.5 % or more in the mismatch samples), ff_cold and ff_hot, at least 96.8 % at ss_hot and 93.0 % to 100 % at ss_cold. In every case the first released level lies within 0.02 mV of its fit against the 0.4 mV band, so the first sample is settled on the rising bias.
 
 ### 2.1 Drawn core
 
