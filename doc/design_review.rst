@@ -220,11 +220,11 @@ drawn core extracted (FULLRUN).
        them comes with the sequencer's flow.
 
 The review's two further figures were followed up as well. The input noise
-now meets its stretch limit at every corner (design notes, 1.9). The first
-stage's tail current is under 95 % of its final value when ready rises in
-fast mode at ss_cold and ss_hot, and in every such case the first released
-level lies within 0.0073 mV of its fit against a band of 0.4 mV (design
-notes, 2.15), so bias_ok was left where it is.
+now meets its stretch limit at every corner (design notes, 1.9). In the full run
+the first stage's tail current is under 95 % of its final value when ready
+rises in fast mode only at ss_cold (93.0 % to 94.5 %), and there the first
+released level lies within 0.0074 mV of its fit against a band of 0.4 mV
+(design notes, 2.15), so bias_ok was left where it is.
 
 Cases of the second review
 ==========================

@@ -167,7 +167,7 @@ The table gives each row's worst figures before the repair (CI run of commit e8b
 
 The largest distances in slow mode, at the cold corners, are of the order of reltol (1e-4) times the 0.4 V level, and every one is under an eighth of the band. The extracted core was not run.
 
-When ready rises in fast mode the first stage's tail current (release_tail_pct) is still under 95 % of its final value at ss_cold (74.6 % to 82.8 %), at ss_hot (86.0 % to 90.9 %), in one alignment at tt (93.8 %) and in two mismatch samples (91.2 % and 94.9 %). In every one of these cases the first released level lies within 0.0073 mV of its fit, against the band of 0.4 mV, so the first integration settles on the rising bias and bias_ok stays where it is. In slow mode the tail is at 96.3 % or more.
+When ready rises in fast mode the first stage's tail current (release_tail_pct) is still under 95 % of its final value at ss_cold (74.6 % to 82.8 %), at ss_hot (86.0 % to 90.9 %), in one alignment at tt (93.8 %) and in two mismatch samples (91.2 % and 94.9 %). In every one of these cases the first released level lies within 0.0073 mV of its fit, against the band of 0.4 mV, so the first integration settles on the rising bias and bias_ok stays where it is. In slow mode the tail is at 96.3 % or more. In the sign-off run of commit e099963, with the first stage resized (1.9) and the core extracted, the tail is under 95 % only at ss_cold (93.0 % to 94.5 %), and every first released level of every wake run lies within 0.02 mV of its fit.
 
 ### 2.16 Time points of the wake waveforms printed as equal
 
