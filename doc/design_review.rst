@@ -149,7 +149,7 @@ Findings of the plan's second review
 The second review read the plan's sections on the drawn core, the model, the
 sequencer flow and the planted faults, with the first whole circuit as built.
 "Full run" in this table means ``signoff run signoff/cisora.toml`` with the
-drawn core extracted (FULLRUN).
+drawn core extracted (commit e099963, 27.9 minutes on 8 cores).
 
 .. list-table::
    :header-rows: 1
