@@ -1,42 +1,6 @@
 * ==============================================================================
-* whole.spice   whole integrator with its testbench drivers
+* whole.spice   whole integrator with the drawn core, and its testbench
 * ==============================================================================
 
-* The including deck holds the supply VSUP and drives the nodes clk_drive, en_drive, fast_drive and
-* in_diff (the differential input, in volts).
-
-.include reference.spice
-.include ../cells/cisora.spice
 .include ../cells/ota.spice
-.include ../cells/wake_sequencer.spice
-
-* ------------------------------------------------------------------------------
-* Reference
-* ------------------------------------------------------------------------------
-VBENCH  vbench 0 {vdd}
-XREF    vbench vdd iref bench_reference
-
-* ------------------------------------------------------------------------------
-* Clock, enable and mode through a source impedance
-* ------------------------------------------------------------------------------
-RCLK    clk_drive  clk  200
-REN     en_drive   en   200
-RFAST   fast_drive fast 200
-
-* ------------------------------------------------------------------------------
-* Input driver around vcm plus vicm, 500 Ohm a side
-* ------------------------------------------------------------------------------
-.param  vicm = 0
-VICM    icm        vcm {vicm}
-EINP    inp_drive  icm in_diff 0  0.5
-EINN    inn_drive  icm in_diff 0 -0.5
-RINP    inp_drive  inp 500
-RINN    inn_drive  inn 500
-
-* ------------------------------------------------------------------------------
-* Device under test and its loads
-* ------------------------------------------------------------------------------
-XDUT    vdd 0 iref clk en fast inp inn outp outn vcm ready cisora
-CLP     outp  0 20p
-CLN     outn  0 20p
-CRDY    ready 0 20f
+.include testbench.spice
