@@ -1,5 +1,5 @@
 * cm_fast.sp : common-mode loop margins and CM step, fast mode
-.param fastsel=1 step_at=1u
+.param fastsel=1 lowsel=0 step_at=1u
 .include common_mode.spice
 
 .control

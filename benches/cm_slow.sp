@@ -1,5 +1,5 @@
 * cm_slow.sp : common-mode loop margins and CM step, slow mode
-.param fastsel=0 step_at=1u
+.param fastsel=0 lowsel=0 step_at=1u
 .include common_mode.spice
 
 .control

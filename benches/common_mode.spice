@@ -12,14 +12,15 @@ VSUP    vdd     0 {vdd}
 VBENCH  vbench  0 {vdd}
 VEN     bias_en 0 {vdd}
 VMODE   mode    0 {fastsel*vdd}
+VLOW    mode_low 0 {lowsel*vdd}
 VPRESET preset  0 0
 XREF    vbench vdd iref bench_reference
-XBIAS   vdd 0 iref bias_en mode vbn vbp vbpc vbnc vref1 vtri vrz vcm bias_ok bias_generator
+XBIAS   vdd 0 iref bias_en mode mode_low vbn vbp vbpc vbnc vref1 vtri vrz lowb vcm bias_ok bias_generator
 
 * ------------------------------------------------------------------------------
 * Core, both loops, 20 pF and the phi2 network, DC unity feedback
 * ------------------------------------------------------------------------------
-XCORE vdd 0 vip vin outp outn o1p o1n vbn vbp vbpc vbnc g1 vtri vrz g2 bias_en 0 ota_core
+XCORE vdd 0 vip vin outp outn o1p o1n vbn vbp vbpc vbnc g1 vtri vrz lowb g2 bias_en 0 ota_core
 XCM1  vdd 0 o1p o1n vref1 vbp c1 preset cmfb1
 XCM2  vdd 0 outp outn cmref vbn vbp c2 preset cmfb2
 CLP   outp 0 20p

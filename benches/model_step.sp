@@ -1,5 +1,5 @@
 * model_step.sp : amplifier closed around the phi2 network, one 0.8 V step
-.param fastsel=1 per=1u
+.param fastsel=1 lowsel=0 per=1u
 .include reference.spice
 .include ../cells/ota.spice
 
@@ -10,9 +10,10 @@ VSUP    vdd       0 {vdd}
 VBENCH  vbench    0 {vdd}
 VEN     bias_en   0 {vdd}
 VMODE   mode      0 {fastsel*vdd}
+VLOW    mode_low  0 {lowsel*vdd}
 VPRESET preset    0 0
 XREF    vbench vdd iref bench_reference
-XBIAS   vdd 0 iref bias_en mode vbn vbp vbpc vbnc vref1 vtri vrz vcm bias_ok bias_generator
+XBIAS   vdd 0 iref bias_en mode mode_low vbn vbp vbpc vbnc vref1 vtri vrz lowb vcm bias_ok bias_generator
 
 * ------------------------------------------------------------------------------
 * Clock and reset through a source impedance
@@ -36,7 +37,7 @@ RINN    inn_drive inn 500
 * ------------------------------------------------------------------------------
 * Amplifier, switch network and loads
 * ------------------------------------------------------------------------------
-XOTA  vdd 0 sumn sump outp outn vbn vbp vbpc vbnc vref1 vtri vrz vcm preset bias_en ota
+XOTA  vdd 0 sumn sump outp outn vbn vbp vbpc vbnc vref1 vtri vrz lowb vcm preset bias_en ota
 XSC   vdd 0 clk bias_en rst inp inn vcm sump sumn outp outn sc_network
 CLP   outp 0 20p
 CLN   outn 0 20p

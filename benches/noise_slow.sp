@@ -1,8 +1,8 @@
 * noise_slow.sp : input noise of the amplifier from .noise, slow mode
-.param fastsel=0
+.param fastsel=0 lowsel=0
 .include open_loop.spice
 .include ../cells/ota.spice
-XOTA vdd 0 vip vin outp outn vbn vbp vbpc vbnc vref1 vtri vrz vcm preset bias_en ota
+XOTA vdd 0 vip vin outp outn vbn vbp vbpc vbnc vref1 vtri vrz lowb vcm preset bias_en ota
 
 .control
 set wr_singlescale

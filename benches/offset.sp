@@ -1,8 +1,8 @@
 * offset.sp : closed-loop offset of the amplifier with bias, fast mode
-.param fastsel=1
+.param fastsel=1 lowsel=0
 .include open_loop.spice
 .include ../cells/ota.spice
-XOTA vdd 0 vip vin outp outn vbn vbp vbpc vbnc vref1 vtri vrz vcm preset bias_en ota
+XOTA vdd 0 vip vin outp outn vbn vbp vbpc vbnc vref1 vtri vrz lowb vcm preset bias_en ota
 
 * Differential unity feedback closed at DC by a short across each 10 MOhm.
 * Without it the operating point of some mismatch samples fell back to

@@ -1,12 +1,12 @@
 * op_fast.sp : operating point of the core's schematic, fast mode
-.param fastsel=1
+.param fastsel=1 lowsel=0
 .include open_loop.spice
 .include ../cells/first_stage.spice
 
 * The extraction holds capacitance only and leaves the DC point where the
 * schematic puts it, so the margins are read from the core's own schematic.
 X1    vdd 0 vip vin o1p o1n vbn vbp vbpc vbnc vc1 tails first_stage
-X2    vdd 0 o1p o1n outp outn vtri vrz vc2 bias_en second_stage
+X2    vdd 0 o1p o1n outp outn vtri vrz lowb vc2 bias_en second_stage
 XCM1  vdd 0 o1p o1n vref1 vbp vc1 preset cmfb1
 XCM2  vdd 0 outp outn vcm vbn vbp vc2 preset cmfb2
 VTAIL tails 0 0

@@ -16,13 +16,14 @@ VSUP    vdd     0 {vdd}
 VBENCH  vbench  0 {vdd}
 VEN     bias_en 0 {vdd}
 VMODE   mode    0 {fastsel*vdd}
+VLOW    mode_low 0 {lowsel*vdd}
 VPRESET preset  0 0
 XREF    vbench vdd iref bench_reference
 
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-XBIAS vdd 0 iref bias_en mode vbn vbp vbpc vbnc vref1 vtri vrz vcm bias_ok bias_generator
+XBIAS vdd 0 iref bias_en mode mode_low vbn vbp vbpc vbnc vref1 vtri vrz lowb vcm bias_ok bias_generator
 
 * ------------------------------------------------------------------------------
 * Loads: 20 pF and the phi2 network, Ci in series with Cs to vcm
@@ -62,7 +63,7 @@ BVIN vin  0    v = v(vcm) - 0.5*(v(fbp) - v(fbn))
 * ------------------------------------------------------------------------------
 * Mirror path alone: a second output stage with its outputs held
 * ------------------------------------------------------------------------------
-XMIR   vdd 0 o1hold o1sense holdp holdn vtri vrz vc2hold bias_en second_stage
+XMIR   vdd 0 o1hold o1sense holdp holdn vtri vrz lowb vc2hold bias_en second_stage
 EO1H   o1hold  0 vref1 0 1
 EO1S   o1sense sen vref1 0 1
 VSEN   sen     0 dc 0 ac 1

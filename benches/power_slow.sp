@@ -1,10 +1,11 @@
 * power_slow.sp : supply power over whole cycles, awake, slow mode
-.param per=4u fastsel=0
+.param per=4u fastsel=0 lowsel=0
 .include whole.spice
 
 VSUP  vdd        0 {vdd}
 VCLK  clk_drive  0 pulse(0 {vdd} 0 1n 1n {per/2-1n} {per})
 VFAST fast_drive 0 {fastsel*vdd}
+VLOW  low_drive  0 {lowsel*vdd}
 VEN   en_drive   0 pwl(0 0 {0.2*per} 0 {0.2*per+2n} {vdd})
 VIN   in_diff    0 pulse(0.4 -0.4 {4.75*per} 2n 2n {per-2n} {2*per})
 

@@ -1,11 +1,12 @@
 * settle_fast.sp : settling of the 0.8 V input step, fast mode
-.param per=1u fastsel=1 lead=0
+.param per=1u fastsel=1 lowsel=0 lead=0
 * lead: extra cycles before the input steps, for charge that builds up over cycles
 .include whole.spice
 
 VSUP  vdd        0 {vdd}
 VCLK  clk_drive  0 pulse(0 {vdd} 0 1n 1n {per/2-1n} {per})
 VFAST fast_drive 0 {fastsel*vdd}
+VLOW  low_drive  0 {lowsel*vdd}
 VEN   en_drive   0 pwl(0 0 {0.2*per} 0 {0.2*per+2n} {vdd})
 VIN   in_diff    0 pwl(0 0 {(4.75+lead)*per} 0 {(4.75+lead)*per+2n} 0.8 {(5.75+lead)*per} 0.8
 +                     {(5.75+lead)*per+2n} -0.8 {(6.75+lead)*per} -0.8 {(6.75+lead)*per+2n} 0.8

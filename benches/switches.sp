@@ -3,12 +3,13 @@
 * read in the middle of each interval in which its phase is high. Inputs
 * alternate at full scale from before en, so the hold, both phases and both
 * signs are covered.
-.param per=1u fastsel=1
+.param per=1u fastsel=1 lowsel=0
 .include whole.spice
 
 VSUP  vdd        0 {vdd}
 VCLK  clk_drive  0 pulse(0 {vdd} 0 1n 1n {per/2-1n} {per})
 VFAST fast_drive 0 {fastsel*vdd}
+VLOW  low_drive  0 {lowsel*vdd}
 VEN   en_drive   0 pwl(0 0 {0.2*per} 0 {0.2*per+2n} {vdd})
 VIN   in_diff    0 pulse(0.8 -0.8 {0.75*per} 2n 2n {per-2n} {2*per})
 

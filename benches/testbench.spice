@@ -3,8 +3,8 @@
 * ==============================================================================
 
 * The including deck includes an ota level, holds the supply VSUP and drives
-* the nodes clk_drive, en_drive, fast_drive and in_diff (the differential
-* input, in volts).
+* the nodes clk_drive, en_drive, fast_drive, low_drive and in_diff (the
+* differential input, in volts).
 
 .include reference.spice
 .include ../cells/cisora.spice
@@ -17,11 +17,12 @@ VBENCH  vbench 0 {vdd}
 XREF    vbench vdd iref bench_reference
 
 * ------------------------------------------------------------------------------
-* Clock, enable and mode through a source impedance
+* Clock, enable and modes through a source impedance
 * ------------------------------------------------------------------------------
 RCLK    clk_drive  clk  200
 REN     en_drive   en   200
 RFAST   fast_drive fast 200
+RLOW    low_drive  low  200
 
 * ------------------------------------------------------------------------------
 * Input driver around vcm plus vicm, 500 Ohm a side
@@ -36,7 +37,7 @@ RINN    inn_drive  inn 500
 * ------------------------------------------------------------------------------
 * Device under test and its loads
 * ------------------------------------------------------------------------------
-XDUT    vdd 0 iref clk en fast inp inn outp outn vcm ready cisora
+XDUT    vdd 0 iref clk en fast low inp inn outp outn vcm ready cisora
 CLP     outp  0 20p
 CLN     outn  0 20p
 CRDY    ready 0 20f

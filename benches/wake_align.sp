@@ -10,6 +10,7 @@
 VSUP  vdd        0 {vdd}
 VCLK  clk_drive  0 pulse(0 {vdd} 0 1n 1n {per/2-1n} {per})
 VFAST fast_drive 0 {vdd}
+VLOW  low_drive  0 0
 VENS  en_state   0 pwl(0 0
 + 2.520u 0 2.522u 1 10.645u 1 10.647u 0
 + 11.645u 0 11.647u 1 19.770u 1 19.772u 0

@@ -18,6 +18,7 @@ VENS  en_state   0 pwl(0 1 11.2u 1 11.202u 0 12.52u 0 12.522u 1 21.2u 1 21.202u 
 BEN   en_drive   0 v = v(vdd)*v(en_state)
 VFS   fast_state 0 pwl(0 1 31.2u 1 31.202u 0 52.25u 0 52.251u 1)
 BFAST fast_drive 0 v = v(vdd)*v(fast_state)
+VLOW  low_drive  0 0
 VI1   i1         0 pulse(0.8 -0.8 0.75u 2n 2n 998n 2u)
 VI4   i4         0 pulse(0.8 -0.8 3u 2n 2n 3998n 8u)
 BIN   in_diff    0 v = v(csel) > 0.5 ? v(i1) : v(i4)

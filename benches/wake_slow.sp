@@ -18,6 +18,7 @@ VENS  en_state   0 pwl(0 1 38.2u 1 38.202u 0 42.05u 0 42.052u 1 74.2u 1 74.202u 
 BEN   en_drive   0 v = v(vdd)*v(en_state)
 VFS   fast_state 0 pwl(0 0 116.25u 0 116.251u 1 128.25u 1 128.251u 0)
 BFAST fast_drive 0 v = v(vdd)*v(fast_state)
+VLOW  low_drive  0 0
 VI1   i1         0 pulse(0.8 -0.8 0.75u 2n 2n 998n 2u)
 VI4   i4         0 pulse(0.8 -0.8 3u 2n 2n 3998n 8u)
 BIN   in_diff    0 v = v(csel) > 0.5 ? v(i1) : v(i4)

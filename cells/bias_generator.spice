@@ -1,14 +1,16 @@
 * ==============================================================================
-* bias_generator.spice   two-speed bias, replicas, vcm and bias_ok
+* bias_generator.spice   three-mode bias, replicas, vcm and bias_ok
 * ==============================================================================
 
-.subckt bias_generator vdd vss iref bias_en mode vbn vbp vbpc vbnc vref1 vtri vrz vcm bias_ok
+.subckt bias_generator vdd vss iref bias_en mode mode_low vbn vbp vbpc vbnc vref1 vtri vrz lowb vcm bias_ok
 
 * ------------------------------------------------------------------------------
 * Reference diode and mode units
 * ------------------------------------------------------------------------------
 * vbn is the reference diode itself. Slow mode adds three matched units, so
-* each carries 2.5 uA and every leg below follows the mode with no switch.
+* each carries 2.5 uA, and low mode adds three more of four units each, so
+* the 10 uA is shared by sixteen units. Every leg below follows the mode with
+* no switch of its own.
 XMSW  vbn         bias_en  iref        vss  sky130_fd_pr__nfet_01v8 w=10  l=0.5  ad=2.9   as=2.9   pd=20.58  ps=20.58  $ 40 mV drop at ss_cold; long L for leakage
 XMSP  iref        enb      vbn         vdd  sky130_fd_pr__pfet_01v8 w=16  l=0.35 ad=4.64  as=4.64  pd=32.58  ps=32.58  $ carries iref while a low supply starves XMSW
 XMR0  vbn         vbn      vss         vss  sky130_fd_pr__nfet_01v8 w=10  l=2    ad=2.9   as=2.9   pd=20.58  ps=20.58  $ tail density, 1 uA/um fast
@@ -18,6 +20,12 @@ XMR3  unit3       vbn      vss         vss  sky130_fd_pr__nfet_01v8 w=10  l=2   
 XMU1  vbn         slow     unit1       vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 2 mV drop at 2.5 uA
 XMU2  vbn         slow     unit2       vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMU3  vbn         slow     unit3       vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMR4  unit4       vbn      vss         vss  sky130_fd_pr__nfet_01v8 w=40  l=2    ad=11.6  as=11.6  pd=80.58  ps=80.58  $ four units of XMR0
+XMR5  unit5       vbn      vss         vss  sky130_fd_pr__nfet_01v8 w=40  l=2    ad=11.6  as=11.6  pd=80.58  ps=80.58  $ four units of XMR0
+XMR6  unit6       vbn      vss         vss  sky130_fd_pr__nfet_01v8 w=40  l=2    ad=11.6  as=11.6  pd=80.58  ps=80.58  $ four units of XMR0
+XMU4  vbn         low      unit4       vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 2.5 uA, as XMU1
+XMU5  vbn         low      unit5       vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMU6  vbn         low      unit6       vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
 
 * ------------------------------------------------------------------------------
 * Mirror legs
@@ -122,6 +130,16 @@ XSLP1 slow_mid    mode     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.35
 XSLP2 slow        okb      slow_mid    vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
 XSLN1 slow        mode     vss         vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.15  as=0.15  pd=1.58   ps=1.58
 XSLN2 slow        okb      vss         vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.15  as=0.15  pd=1.58   ps=1.58
+
+* lowb = not mode_low, also the gate of the core's low-mode nulling devices
+XLIP  lowb        mode_low vdd         vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XLIN  lowb        mode_low vss         vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.15  as=0.15  pd=1.58   ps=1.58
+
+* low = mode_low and ok
+XLWP1 low_mid     lowb     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XLWP2 low         okb      low_mid     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XLWN1 low         lowb     vss         vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.15  as=0.15  pd=1.58   ps=1.58
+XLWN2 low         okb      vss         vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.15  as=0.15  pd=1.58   ps=1.58
 
 * boost = bias_en and not ok
 XBOP1 boost_mid   enb      vdd         vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58

@@ -32,6 +32,7 @@ DEVICES = {
     "XMDA/B": ("n",   25.0,   0.5,   2),
     "XMRA/B": ("n",   16.0,   1.0,   1),
     "XMKA/B": ("p",    1.0,   0.35,  1),
+    "XMQA/B": ("p",    2.0,   2.0,   1),
 }
 
 CC_UNITS = 4
@@ -128,8 +129,13 @@ def track_ys(row, net, low, high):
 def strap(row, net, x, low, high, what):
     """li, mcon and met1 over one column of contacts, with a via to each track of its net."""
     li_low, li_high = contacts(x, low, high)
-    rect("met1", x - STRAP / 2, min(low, li_low), x + STRAP / 2, max(high, li_high))
-    for y in column(li_low, li_high, CUT, 0.36):
+    cuts = column(li_low, li_high, CUT, 0.36)
+    # The strap is narrower than m1.5's 0.06 um enclosure across the cut, so
+    # it must reach that far past the end cuts
+    met1_low = min(low, li_low, cuts[0] - CUT / 2 - 0.06)
+    met1_high = max(high, li_high, cuts[-1] + CUT / 2 + 0.06)
+    rect("met1", x - STRAP / 2, met1_low, x + STRAP / 2, met1_high)
+    for y in cuts:
         square("mcon", x, y, CUT)
     found = track_ys(row, net, low, high)
     if not found:
@@ -351,6 +357,7 @@ def row_devices(name):
         sides = [
             side_device("XMSA/B", "gatep", "vdd", "o1n") + ({"o1n": ("top", 0)},),
             side_device("XMKA/B", "o1p", "vdd", "bias_en", drain_first=False) + ({"bias_en": ("top", 1)},),
+            side_device("XMQA/B", "nullp", "o1p", "lowb", drain_first=False) + ({"lowb": ("top", 2)},),
         ]
         return centre, sides, ("n", "vdd")
     raise KeyError(name)
@@ -376,7 +383,7 @@ def tracks_for(name):
                 "gatep": [(3.6, 0.4)], "o1p": [(4.6, 0.4)], "nullp": [(5.4, 0.4)]}
     if name == "P2":
         return {"vdd": [(0.28, 0.36), (4.5, 0.6), (8.9, 0.6)], "o1p": [(0.76, 0.32)],
-                "outp": [(2.6, 0.6), (6.6, 0.6)], "gatep": [(3.5, 0.4)]}
+                "outp": [(2.6, 0.6), (6.6, 0.6)], "gatep": [(3.5, 0.4)], "nullp": [(1.4, 0.4)]}
     raise KeyError(name)
 
 
@@ -391,15 +398,16 @@ ENDS = {
     "N0": {"tails": "L", "tail": "LR", "vbn": "L"},
     "N2": {"sinkp": "L", "o1p": "L", "vbnc": "L"},
     "N3": {"vss": "LR", "sinkp": "L", "vc1": "L"},
-    "N4": {"vss": "LR", "trip": "", "outp": "L", "gatep": "L", "o1p": "L", "nullp": "M",
+    "N4": {"vss": "LR", "trip": "", "outp": "L", "gatep": "L", "o1p": "L", "nullp": "LM",
            "vc2": "L", "vtri": "LR", "vrz": "LR"},
-    "P2": {"vdd": "LR", "o1p": "L", "outp": "L", "gatep": "L", "o1n": "L", "bias_en": "LR"},
+    "P2": {"vdd": "LR", "o1p": "L", "outp": "L", "gatep": "L", "o1n": "L", "bias_en": "LR", "nullp": "L",
+           "lowb": "LR"},
 }
 
 ROWS = ["P1", "N1a", "N1b", "N0", "N2", "N3", "N4", "P2"]
 # The vdd rail runs between the two o1 trunks to keep their coupling low.
-TRUNKS = ["vss", "o1p", "vdd", "o1n", "foldp", "tail", "vip", "sinkp", "outp", "gatep"]
-PORT_EDGE = ["vbp", "vbpc", "vbn", "tails", "vbnc", "vc1", "vc2", "vtri", "vrz", "bias_en"]
+TRUNKS = ["vss", "o1p", "vdd", "o1n", "foldp", "tail", "vip", "sinkp", "outp", "gatep", "nullp"]
+PORT_EDGE = ["vbp", "vbpc", "vbn", "tails", "vbnc", "vc1", "vc2", "vtri", "vrz", "lowb", "bias_en"]
 
 
 def flip(way):
