@@ -8,24 +8,26 @@
 // reorders scalar ports. The first net of each d_cosim list lands on the MSB.
 module wake_sequencer #(
   parameter int HOLD_FAST = 1,
-  parameter int HOLD_SLOW = 1
+  parameter int HOLD_SLOW = 1,
+  parameter int HOLD_LOW  = 1
 ) (
-  input  logic [3:0] inputs,
-  output logic [4:0] outputs
+  input  logic [4:0] inputs,
+  output logic [5:0] outputs
 );
 
-  localparam int HOLD_MAX   = (HOLD_FAST > HOLD_SLOW) ? HOLD_FAST : HOLD_SLOW;
+  localparam int HOLD_TWO   = (HOLD_FAST > HOLD_SLOW) ? HOLD_FAST : HOLD_SLOW;
+  localparam int HOLD_MAX   = (HOLD_LOW > HOLD_TWO) ? HOLD_LOW : HOLD_TWO;
   localparam int COUNT_BITS = $clog2(HOLD_MAX + 1);
 
   // ----------------------------------------------------------------------------
   // Port bits
   // ----------------------------------------------------------------------------
 
-  logic clock, enable, fast, bias_ok;
-  logic bias_enable, mode, reset, preset, ready;
+  logic clock, enable, fast, low, bias_ok;
+  logic bias_enable, mode, mode_low, reset, preset, ready;
 
-  assign {clock, enable, fast, bias_ok} = inputs;
-  assign outputs                        = {bias_enable, mode, reset, preset, ready};
+  assign {clock, enable, fast, low, bias_ok} = inputs;
+  assign outputs = {bias_enable, mode, mode_low, reset, preset, ready};
 
   // Bias running and reported good
   logic awake;
@@ -42,24 +44,35 @@ module wake_sequencer #(
     if (!enable) enable_sync <= 1'b0;
     else         enable_sync <= 1'b1;
 
-  // No reset on the mode. It follows fast until the synchroniser is set and
-  // is known after the first falling edge whatever it powered up as. The
+  // Selected mode from the pins. low overrides fast, so fast is masked here
+  // and a toggle of fast in the low mode never reaches the change detector.
+  logic pick_fast, pick_low;
+  assign pick_fast = fast & ~low;
+  assign pick_low  = low;
+
+  // No reset on the mode. It follows the pins until the synchroniser is set
+  // and is known after the first falling edge whatever it powered up as. The
   // select is gated by enable as well, so the mode is known as soon as en is
   // low, even before a clock edge has cleared the synchroniser.
-  logic mode_held;
-  always_ff @(negedge clock)
-    mode_held <= fast;
+  logic mode_held, mode_low_held;
+  always_ff @(negedge clock) begin
+    mode_held     <= pick_fast;
+    mode_low_held <= pick_low;
+  end
 
-  assign mode = (enable & enable_sync) ? mode_held : fast;
+  logic selected;
+  assign selected = enable & enable_sync;
+  assign mode     = selected ? mode_held     : pick_fast;
+  assign mode_low = selected ? mode_low_held : pick_low;
 
   logic change;
-  assign change = enable_sync & (fast ^ mode_held);
+  assign change = enable_sync & ((pick_fast ^ mode_held) | (pick_low ^ mode_low_held));
 
   // ----------------------------------------------------------------------------
   // Hold counter
   // ----------------------------------------------------------------------------
 
-  // A change of fast is seen on a falling edge but restarts a counter that
+  // A change of mode is seen on a falling edge but restarts a counter that
   // runs on rising edges. The toggle pair carries the restart across, and
   // restart_pending holds preset up until the counter has taken it.
   logic restart_toggle, restart_seen, restart_pending;
@@ -70,7 +83,10 @@ module wake_sequencer #(
   assign restart_pending = restart_toggle ^ restart_seen;
 
   logic [COUNT_BITS-1:0] count, hold;
-  assign hold = mode ? COUNT_BITS'(HOLD_FAST) : COUNT_BITS'(HOLD_SLOW);
+  always_comb
+    if (mode_low)  hold = COUNT_BITS'(HOLD_LOW);
+    else if (mode) hold = COUNT_BITS'(HOLD_FAST);
+    else           hold = COUNT_BITS'(HOLD_SLOW);
 
   always_ff @(posedge clock or negedge awake)
     if (!awake) begin

@@ -11,34 +11,38 @@
 // Watches one sequencer instance. Rules that hold at every instant are checked
 // here on every event, and the bench checks the timing of each case.
 module sequencer_monitor (
-  input logic [3:0] inputs,
-  input logic [4:0] outputs,
+  input logic [4:0] inputs,
+  input logic [5:0] outputs,
   input logic       armed
 );
 
   localparam real SETTLE = 0.01;
   localparam real MATCH  = 0.002;
 
-  logic clk, en, fast, bias_ok;
-  logic bias_en, mode, rst, preset, ready;
+  logic clk, en, fast, low, bias_ok;
+  logic bias_en, mode, mode_low, rst, preset, ready;
 
-  assign {clk, en, fast, bias_ok}           = inputs;
-  assign {bias_en, mode, rst, preset, ready} = outputs;
+  assign {clk, en, fast, low, bias_ok}                = inputs;
+  assign {bias_en, mode, mode_low, rst, preset, ready} = outputs;
+
+  // Mode bits that the pins ask for: low wins over fast
+  logic [1:0] asked;
+  assign asked = {fast & ~low, low};
 
   int  failures = 0;
   int  unknowns = 0;
 
   // Edge times and a simple model of the enable synchroniser
-  real  last_rise    = -1.0;
-  real  last_fall    = -1.0;
-  logic synchronised = 1'b0;
-  logic fast_at_fall = 1'b0;
+  real        last_rise    = -1.0;
+  real        last_fall    = -1.0;
+  logic       synchronised = 1'b0;
+  logic [1:0] asked_at_fall = 2'b00;
 
   always @(posedge clk) last_rise = $realtime;
 
   always @(negedge clk) begin
-    last_fall    = $realtime;
-    fast_at_fall = fast;
+    last_fall     = $realtime;
+    asked_at_fall = asked;
     if (en === 1'b1) synchronised = 1'b1;
   end
 
@@ -58,7 +62,7 @@ module sequencer_monitor (
   task automatic check();
     int missing;
     missing = 0;
-    for (int i = 0; i < 5; i++)
+    for (int i = 0; i < 6; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) missing++;
     if (missing > 0) begin
       unknowns += missing;
@@ -78,10 +82,14 @@ module sequencer_monitor (
       fail("rst and ready not complementary while awake");
     end
 
-    if (!synchronised && mode !== fast)
-      fail("mode does not follow fast before synchronisation");
-    if (synchronised && mode !== fast_at_fall)
-      fail("mode differs from fast at the last falling edge");
+    if (mode && mode_low)
+      fail("mode and mode_low both high");
+    if (!synchronised && {mode, mode_low} !== asked)
+      fail($sformatf("mode bits %b%b do not follow the pins (fast=%b low=%b) before synchronisation",
+                     mode, mode_low, fast, low));
+    if (synchronised && {mode, mode_low} !== asked_at_fall)
+      fail($sformatf("mode bits %b%b differ from the pins at the last falling edge (%b)",
+                     mode, mode_low, asked_at_fall));
   endtask
 
   always @(inputs or outputs or armed) begin
@@ -149,8 +157,9 @@ module sequencer_monitor (
   end
 
   // A mode change must leave ready low, and once synchronised it may only
-  // happen on a falling edge.
-  always @(mode) if (armed) begin
+  // happen on a falling edge. Both bits moving in one time step count as one
+  // change.
+  always @(mode or mode_low) if (armed) begin
     mode_change_at = $realtime;
     mode_changes++;
     #(SETTLE);
@@ -184,18 +193,34 @@ module wake_sequencer_tb;
 
   parameter int HOLD_FAST = 1;
   parameter int HOLD_SLOW = 1;
+  parameter int HOLD_LOW  = 1;
 
   localparam real PERIOD_FAST = 1000.0;
   localparam real PERIOD_SLOW = 4000.0;
+  localparam real PERIOD_LOW  = 16000.0;
   localparam real OFF_EDGE    = 0.37;   // ns
 
   // Stimulus is placed OFF_EDGE away from the clock edges so that no input
   // changes in the same time step as an edge.
 
+  // Pin settings {fast, low}. The low mode is reached with fast at either level.
+  localparam logic [1:0] FAST     = 2'b10;
+  localparam logic [1:0] SLOW     = 2'b00;
+  localparam logic [1:0] LOW      = 2'b01;
+  localparam logic [1:0] LOW_FAST = 2'b11;
+  localparam int         SETTINGS = 4;
+  logic [1:0] settings [SETTINGS] = '{FAST, SLOW, LOW, LOW_FAST};
+
+  // Mode indices
+  localparam int SLOW_MODE = 0;
+  localparam int FAST_MODE = 1;
+  localparam int LOW_MODE  = 2;
+  localparam int MODES     = 3;
+
   // Bias delays after en. A negative entry has bias_ok high before en rises.
-  localparam int  BIAS_CASES = 6;
-  real bias_delays [BIAS_CASES] = '{-1.0, 100.0, 700.0, 1500.0, 2000.0, 2500.0};
-  real worst_cycles [2][BIAS_CASES];
+  localparam int  BIAS_CASES = 8;
+  real bias_delays [BIAS_CASES] = '{-1.0, 100.0, 700.0, 1500.0, 2000.0, 2500.0, 9000.0, 20000.0};
+  real worst_cycles [MODES][BIAS_CASES];
 
   // Clock
   real  period = PERIOD_FAST;
@@ -208,34 +233,35 @@ module wake_sequencer_tb;
   // ----------------------------------------------------------------------------
 
   // Main instance, powered up with en low
-  logic       en = 1'b0, fast = 1'b1, bias_ok = 1'b0;
+  logic       en = 1'b0, fast = 1'b1, low = 1'b0, bias_ok = 1'b0;
   logic       main_armed = 1'b0;
-  wire  [3:0] main_inputs = {clk, en, fast, bias_ok};
-  wire  [4:0] main_outputs;
+  wire  [4:0] main_inputs = {clk, en, fast, low, bias_ok};
+  wire  [5:0] main_outputs;
 
   wake_sequencer dut (.inputs(main_inputs), .outputs(main_outputs));
   sequencer_monitor main (.inputs(main_inputs), .outputs(main_outputs), .armed(main_armed));
 
-  // Powered up with en high and bias_ok low
-  logic       cold_fast = 1'b1, cold_bias_ok = 1'b0, cold_armed = 1'b0;
-  wire  [3:0] cold_inputs = {clk, 1'b1, cold_fast, cold_bias_ok};
-  wire  [4:0] cold_outputs;
+  // Powered up with en high and bias_ok low, fast mode
+  logic       cold_bias_ok = 1'b0, cold_armed = 1'b0;
+  wire  [4:0] cold_inputs = {clk, 1'b1, 1'b1, 1'b0, cold_bias_ok};
+  wire  [5:0] cold_outputs;
 
   wake_sequencer cold_dut (.inputs(cold_inputs), .outputs(cold_outputs));
   sequencer_monitor cold (.inputs(cold_inputs), .outputs(cold_outputs), .armed(cold_armed));
 
-  // Powered up with en and bias_ok both high, reset later by bias_ok
+  // Powered up with en and bias_ok both high, reset later by bias_ok, low mode
+  // with fast high
   logic       late_bias_ok = 1'b1, late_armed = 1'b0;
-  wire  [3:0] late_inputs = {clk, 1'b1, 1'b0, late_bias_ok};
-  wire  [4:0] late_outputs;
+  wire  [4:0] late_inputs = {clk, 1'b1, 1'b1, 1'b1, late_bias_ok};
+  wire  [5:0] late_outputs;
 
   wake_sequencer late_dut (.inputs(late_inputs), .outputs(late_outputs));
   sequencer_monitor late (.inputs(late_inputs), .outputs(late_outputs), .armed(late_armed));
 
-  // Powered up with en low
+  // Powered up with en low, slow mode
   logic       off_en = 1'b0, off_bias_ok = 1'b0;
-  wire  [3:0] off_inputs = {clk, off_en, 1'b0, off_bias_ok};
-  wire  [4:0] off_outputs;
+  wire  [4:0] off_inputs = {clk, off_en, 1'b0, 1'b0, off_bias_ok};
+  wire  [5:0] off_outputs;
 
   wake_sequencer off_dut (.inputs(off_inputs), .outputs(off_outputs));
   sequencer_monitor off (.inputs(off_inputs), .outputs(off_outputs), .armed(1'b1));
@@ -244,8 +270,33 @@ module wake_sequencer_tb;
   // Helpers
   // ----------------------------------------------------------------------------
 
-  function automatic int hold_of(input logic fast_mode);
-    return fast_mode ? HOLD_FAST : HOLD_SLOW;
+  function automatic int mode_of(input logic [1:0] pins);
+    return pins[0] ? LOW_MODE : (pins[1] ? FAST_MODE : SLOW_MODE);
+  endfunction
+
+  // Expected {mode, mode_low}
+  function automatic logic [1:0] mode_bits(input logic [1:0] pins);
+    return {mode_of(pins) == FAST_MODE, mode_of(pins) == LOW_MODE};
+  endfunction
+
+  function automatic int hold_of(input logic [1:0] pins);
+    case (mode_of(pins))
+      FAST_MODE: return HOLD_FAST;
+      LOW_MODE:  return HOLD_LOW;
+      default:   return HOLD_SLOW;
+    endcase
+  endfunction
+
+  function automatic real period_of(input logic [1:0] pins);
+    case (mode_of(pins))
+      FAST_MODE: return PERIOD_FAST;
+      LOW_MODE:  return PERIOD_LOW;
+      default:   return PERIOD_SLOW;
+    endcase
+  endfunction
+
+  function automatic string name_of(input logic [1:0] pins);
+    return $sformatf("fast=%b low=%b", pins[1], pins[0]);
   endfunction
 
   // First rising edge after a time, from a falling-edge reference
@@ -257,12 +308,18 @@ module wake_sequencer_tb;
     if (when > $realtime) #(when - $realtime);
   endtask
 
-  task automatic power_down(input logic fast_mode);
-    en      = 1'b0;
-    bias_ok = 1'b0;
-    fast    = fast_mode;
-    period  = fast_mode ? PERIOD_FAST : PERIOD_SLOW;
+  task automatic power_down(input logic [1:0] pins);
+    en          = 1'b0;
+    bias_ok     = 1'b0;
+    {fast, low} = pins;
+    period      = period_of(pins);
     repeat (3) @(negedge clk);
+  endtask
+
+  task automatic expect_mode(input logic [1:0] pins, input string when);
+    if ({main.mode, main.mode_low} !== mode_bits(pins))
+      main.fail($sformatf("mode bits %b%b %s, expected %b for %s",
+                          main.mode, main.mode_low, when, mode_bits(pins), name_of(pins)));
   endtask
 
   // ----------------------------------------------------------------------------
@@ -271,11 +328,11 @@ module wake_sequencer_tb;
 
   // en rises at offset after a falling edge and bias_ok at bias_delay after
   // en. Leaves the instance ready.
-  task automatic wake_case(input logic fast_mode, input real offset,
+  task automatic wake_case(input logic [1:0] pins, input real offset,
                            input real bias_delay, input int slot);
     real p, t_fall, t_en, t_bias, t_start, t_preset, t_ready, cycles;
 
-    power_down(fast_mode);
+    power_down(pins);
     p = period;
     if (bias_delay < 0.0) begin
       #(p / 4.0);
@@ -293,7 +350,7 @@ module wake_sequencer_tb;
     t_bias   = (bias_delay < 0.0) ? t_en : t_en + bias_delay;
     t_start  = (t_bias > t_fall + p) ? t_bias : t_fall + p;
     t_preset = next_rise(t_start, t_fall, p);
-    t_ready  = t_preset + (hold_of(fast_mode) - 1) * p + p / 2.0;
+    t_ready  = t_preset + (hold_of(pins) - 1) * p + p / 2.0;
     wait_until(t_ready + p / 4.0);
 
     main.expect_event("rst rise",    main.rst_rise_at,    main.rst_rises,    t_bias,   1);
@@ -301,19 +358,19 @@ module wake_sequencer_tb;
     main.expect_event("ready rise",  main.ready_rise_at,  main.ready_rises,  t_ready,  1);
     main.expect_event("rst fall",    main.rst_fall_at,    main.rst_falls,    t_ready,  1);
     main.expect_no_event("mode change", main.mode_changes);
-    if (main.mode !== fast_mode) main.fail("mode lost during wake-up");
+    expect_mode(pins, "after the wake-up");
 
     // First sample is read at the rising edge that ends the first phi2
     cycles = (t_ready + p / 2.0 - t_en) / p;
-    if (slot >= 0 && cycles > worst_cycles[fast_mode][slot])
-      worst_cycles[fast_mode][slot] = cycles;
+    if (slot >= 0 && cycles > worst_cycles[mode_of(pins)][slot])
+      worst_cycles[mode_of(pins)][slot] = cycles;
   endtask
 
   // bias_ok drops for a while once ready, after an offset from a falling edge
-  task automatic bias_drop_case(input logic fast_mode, input real offset, input real width);
+  task automatic bias_drop_case(input logic [1:0] pins, input real offset, input real width);
     real p, t_fall, t_drop, t_back, t_preset, t_ready;
 
-    wake_case(fast_mode, 0.3 * (fast_mode ? PERIOD_FAST : PERIOD_SLOW) + OFF_EDGE, 500.0, -1);
+    wake_case(pins, 0.3 * period_of(pins) + OFF_EDGE, 500.0, -1);
     p = period;
     @(negedge clk);
     t_fall = $realtime;
@@ -326,7 +383,7 @@ module wake_sequencer_tb;
     t_back  = $realtime;
 
     t_preset = next_rise(t_back, t_fall, p);
-    t_ready  = t_preset + (hold_of(fast_mode) - 1) * p + p / 2.0;
+    t_ready  = t_preset + (hold_of(pins) - 1) * p + p / 2.0;
     wait_until(t_ready + p / 4.0);
 
     main.expect_event("ready fall",  main.ready_fall_at,  main.ready_falls,  t_drop,   1);
@@ -340,10 +397,10 @@ module wake_sequencer_tb;
 
   // bias_ok drops during the hold, between drop_at and back_at after the
   // falling edge that precedes en
-  task automatic bias_hold_case(input logic fast_mode, input real drop_at, input real back_at);
+  task automatic bias_hold_case(input logic [1:0] pins, input real drop_at, input real back_at);
     real p, t_fall, t_sync, t_start, t_preset, t_ready;
 
-    power_down(fast_mode);
+    power_down(pins);
     p = period;
     t_fall = $realtime;
     #(0.2 * p + OFF_EDGE);
@@ -359,7 +416,7 @@ module wake_sequencer_tb;
     t_sync   = t_fall + p;
     t_start  = ($realtime > t_sync) ? $realtime : t_sync;
     t_preset = next_rise(t_start, t_fall, p);
-    t_ready  = t_preset + (hold_of(fast_mode) - 1) * p + p / 2.0;
+    t_ready  = t_preset + (hold_of(pins) - 1) * p + p / 2.0;
     wait_until(t_ready + p / 4.0);
 
     main.expect_event("ready rise", main.ready_rise_at, main.ready_rises, t_ready, 1);
@@ -369,20 +426,20 @@ module wake_sequencer_tb;
                           main.preset_fall_at, t_preset));
   endtask
 
-  // fast changes once ready, offset after a falling edge
-  task automatic change_case(input logic from_mode, input real offset);
+  // The pins move to another mode once ready, offset after a falling edge
+  task automatic change_case(input logic [1:0] from, input logic [1:0] to, input real offset);
     real p, t_fall, t_edge, t_ready;
 
-    wake_case(from_mode, 0.6 * (from_mode ? PERIOD_FAST : PERIOD_SLOW) + OFF_EDGE, 300.0, -1);
+    wake_case(from, 0.6 * period_of(from) + OFF_EDGE, 300.0, -1);
     p = period;
     @(negedge clk);
     t_fall = $realtime;
     #(offset);
     main.clear_counts();
-    fast = ~from_mode;
+    {fast, low} = to;
 
     t_edge  = t_fall + p;
-    t_ready = t_edge + p / 2.0 + (hold_of(~from_mode) - 1) * p + p / 2.0;
+    t_ready = t_edge + p / 2.0 + (hold_of(to) - 1) * p + p / 2.0;
     wait_until(t_ready + p / 4.0);
 
     main.expect_event("mode change", main.mode_change_at, main.mode_changes, t_edge,  1);
@@ -392,15 +449,17 @@ module wake_sequencer_tb;
     main.expect_event("preset fall", main.preset_fall_at, main.preset_falls, t_edge + p / 2.0, 1);
     main.expect_event("ready rise",  main.ready_rise_at,  main.ready_rises,  t_ready, 1);
     main.expect_event("rst fall",    main.rst_fall_at,    main.rst_falls,    t_ready, 1);
-    if (main.mode !== ~from_mode) main.fail("mode did not take the new fast");
+    expect_mode(to, "after the change");
   endtask
 
-  // fast changes during the hold, at_time after the falling edge before en
-  task automatic change_in_hold_case(input logic from_mode, input real at_time);
+  // The pins move to another mode during the hold, at_time after the falling
+  // edge before en
+  task automatic change_in_hold_case(input logic [1:0] from, input logic [1:0] to,
+                                     input real at_time);
     real p, t_fall, t_edge, t_ready;
     bit  released;
 
-    power_down(from_mode);
+    power_down(from);
     p = period;
     t_fall = $realtime;
     #(0.2 * p + OFF_EDGE);
@@ -408,11 +467,11 @@ module wake_sequencer_tb;
     #(0.1 * p);
     bias_ok = 1'b1;
     wait_until(t_fall + at_time);
-    fast = ~from_mode;
+    {fast, low} = to;
 
     // Counts start just before the edge that sees the change
     t_edge  = t_fall + p * $ceil(at_time / p);
-    t_ready = t_edge + p / 2.0 + (hold_of(~from_mode) - 1) * p + p / 2.0;
+    t_ready = t_edge + p / 2.0 + (hold_of(to) - 1) * p + p / 2.0;
     wait_until(t_edge - 1.0);
     released = (main.preset === 1'b0);
     main.clear_counts();
@@ -423,33 +482,14 @@ module wake_sequencer_tb;
     main.expect_event("preset fall", main.preset_fall_at, main.preset_falls, t_edge + p / 2.0, 1);
     main.expect_event("ready rise",  main.ready_rise_at,  main.ready_rises,  t_ready, 1);
     main.expect_no_event("ready fall", main.ready_falls);
+    expect_mode(to, "after the change in the hold");
   endtask
 
-  // fast pulses between two falling edges once ready and must be ignored
-  task automatic fast_glitch_case(input logic fast_mode);
-    real p;
-
-    wake_case(fast_mode, 0.45 * (fast_mode ? PERIOD_FAST : PERIOD_SLOW) + OFF_EDGE, 200.0, -1);
-    p = period;
-    @(negedge clk);
-    #(0.2 * p + OFF_EDGE);
-    main.clear_counts();
-    fast = ~fast_mode;
-    #(0.6 * p);
-    fast = fast_mode;
-    repeat (3) @(negedge clk);
-    #(p / 4.0);
-
-    main.expect_no_event("mode change", main.mode_changes);
-    main.expect_no_event("ready fall",  main.ready_falls);
-    main.expect_no_event("preset rise", main.preset_rises);
-  endtask
-
-  // fast changes after en but before the synchroniser takes it
-  task automatic change_before_sync_case(input logic from_mode);
+  // The pins move to another mode after en but before the synchroniser takes it
+  task automatic change_before_sync_case(input logic [1:0] from, input logic [1:0] to);
     real p, t_fall, t_change, t_ready;
 
-    power_down(from_mode);
+    power_down(from);
     p = period;
     t_fall = $realtime;
     #(0.1 * p + OFF_EDGE);
@@ -457,22 +497,100 @@ module wake_sequencer_tb;
     en = 1'b1;
     bias_ok <= #(50.0) 1'b1;
     #(0.3 * p);
-    fast     = ~from_mode;
-    t_change = $realtime;
+    {fast, low} = to;
+    t_change    = $realtime;
 
-    t_ready = t_fall + 1.5 * p + (hold_of(~from_mode) - 1) * p + p / 2.0;
+    t_ready = t_fall + 1.5 * p + (hold_of(to) - 1) * p + p / 2.0;
     wait_until(t_ready + p / 4.0);
 
     main.expect_event("mode change", main.mode_change_at, main.mode_changes, t_change, 1);
     main.expect_event("preset fall", main.preset_fall_at, main.preset_falls, t_fall + 1.5 * p, 1);
     main.expect_event("ready rise",  main.ready_rise_at,  main.ready_rises,  t_ready, 1);
+    expect_mode(to, "after the change before synchronisation");
   endtask
 
-  // en falls once ready, then fast moves while powered down
-  task automatic en_drop_case(input logic fast_mode);
+  // A pin pulses between two falling edges once ready and must be ignored
+  task automatic glitch_case(input logic [1:0] pins, input logic [1:0] pulse);
+    real p;
+
+    wake_case(pins, 0.45 * period_of(pins) + OFF_EDGE, 200.0, -1);
+    p = period;
+    @(negedge clk);
+    #(0.2 * p + OFF_EDGE);
+    main.clear_counts();
+    {fast, low} = pulse;
+    #(0.6 * p);
+    {fast, low} = pins;
+    repeat (3) @(negedge clk);
+    #(p / 4.0);
+
+    main.expect_no_event("mode change", main.mode_changes);
+    main.expect_no_event("ready fall",  main.ready_falls);
+    main.expect_no_event("preset rise", main.preset_rises);
+    main.expect_no_event("rst rise",    main.rst_rises);
+  endtask
+
+  // fast toggles in the low mode once ready, across several falling edges,
+  // and changes nothing
+  task automatic fast_toggle_case(input logic start_fast);
+    real p;
+
+    wake_case({start_fast, 1'b1}, 0.7 * PERIOD_LOW + OFF_EDGE, 2500.0, -1);
+    p = period;
+    @(negedge clk);
+    #(0.3 * p + OFF_EDGE);
+    main.clear_counts();
+    fast = ~fast;                                  // held over two falling edges
+    #(1.9 * p);
+    fast = ~fast;                                  // back for half a cycle
+    #(0.5 * p);
+    fast = ~fast;                                  // over one falling edge
+    #(0.8 * p);
+    fast = ~fast;
+    repeat (3) @(negedge clk);
+    #(p / 4.0);
+
+    main.expect_no_event("mode change", main.mode_changes);
+    main.expect_no_event("ready fall",  main.ready_falls);
+    main.expect_no_event("preset rise", main.preset_rises);
+    main.expect_no_event("rst rise",    main.rst_rises);
+    if (main.ready !== 1'b1) main.fail("ready low after fast toggled in the low mode");
+    expect_mode({start_fast, 1'b1}, "after fast toggled in the low mode");
+  endtask
+
+  // fast toggles in the low mode during the hold, at_time after the falling
+  // edge before en, and the wake-up runs as if it had not
+  task automatic fast_toggle_in_hold_case(input logic start_fast, input real at_time);
+    real p, t_fall, t_preset, t_ready;
+
+    power_down({start_fast, 1'b1});
+    p = period;
+    t_fall = $realtime;
+    #(0.2 * p + OFF_EDGE);
+    main.clear_counts();
+    en = 1'b1;
+    #(0.1 * p);
+    bias_ok = 1'b1;
+    wait_until(t_fall + at_time);
+    fast = ~fast;
+
+    t_preset = t_fall + 1.5 * p;
+    t_ready  = t_preset + (HOLD_LOW - 1) * p + p / 2.0;
+    wait_until(t_ready + p / 4.0);
+
+    main.expect_no_event("mode change", main.mode_changes);
+    main.expect_no_event("preset rise", main.preset_rises);
+    main.expect_event("preset fall", main.preset_fall_at, main.preset_falls, t_preset, 1);
+    main.expect_event("ready rise",  main.ready_rise_at,  main.ready_rises,  t_ready,  1);
+    main.expect_no_event("ready fall", main.ready_falls);
+    expect_mode({~start_fast, 1'b1}, "after fast toggled in the hold");
+  endtask
+
+  // en falls once ready, then the pins move while powered down
+  task automatic en_drop_case(input logic [1:0] pins, input logic [1:0] after);
     real p, t_off, t_change;
 
-    wake_case(fast_mode, 0.8 * (fast_mode ? PERIOD_FAST : PERIOD_SLOW) + OFF_EDGE, 900.0, -1);
+    wake_case(pins, 0.8 * period_of(pins) + OFF_EDGE, 900.0, -1);
     p = period;
     @(negedge clk);
     #(0.3 * p + OFF_EDGE);
@@ -480,8 +598,8 @@ module wake_sequencer_tb;
     en    = 1'b0;
     t_off = $realtime;
     #(0.2 * p);
-    fast     = ~fast_mode;
-    t_change = $realtime;
+    {fast, low} = after;
+    t_change    = $realtime;
     repeat (4) @(negedge clk);
     #(p / 4.0);
 
@@ -489,14 +607,16 @@ module wake_sequencer_tb;
     main.expect_event("preset rise", main.preset_rise_at, main.preset_rises, t_off,    1);
     main.expect_no_event("rst rise", main.rst_rises);
     if (main.bias_en !== 1'b0 || main.rst !== 1'b0) main.fail("not powered down after en fell");
-    main.expect_event("mode change", main.mode_change_at, main.mode_changes, t_change, 1);
+    main.expect_event("mode change", main.mode_change_at, main.mode_changes, t_change,
+                      (mode_of(after) != mode_of(pins)) ? 1 : 0);
+    expect_mode(after, "after the pins moved in power-down");
   endtask
 
   // en pulses high between a rising and the next falling edge, bias_ok low
-  task automatic en_pulse_case(input logic fast_mode);
+  task automatic en_pulse_case(input logic [1:0] pins);
     real p;
 
-    power_down(fast_mode);
+    power_down(pins);
     p = period;
     #(0.1 * p + OFF_EDGE);
     main.clear_counts();
@@ -517,7 +637,7 @@ module wake_sequencer_tb;
 
   // Sequences on the fast clock during the first 20 us
   initial begin
-    real t_bias;
+    real t_bias, t_preset;
 
     // en high at power-up, reset by bias_ok low and one falling edge
     @(negedge clk);
@@ -527,14 +647,12 @@ module wake_sequencer_tb;
     #(2300.0 + OFF_EDGE);
     cold.clear_counts();
     cold_bias_ok = 1'b1;
-    t_bias = $realtime;
-    wait_until(next_rise(t_bias, 1000.0, PERIOD_FAST) + (HOLD_FAST - 1) * PERIOD_FAST
-               + PERIOD_FAST * 0.75);
-    cold.expect_event("preset fall", cold.preset_fall_at, cold.preset_falls,
-                      next_rise(t_bias, 1000.0, PERIOD_FAST), 1);
+    t_bias   = $realtime;
+    t_preset = next_rise(t_bias, 1000.0, PERIOD_FAST);
+    wait_until(t_preset + (HOLD_FAST - 1) * PERIOD_FAST + PERIOD_FAST * 0.75);
+    cold.expect_event("preset fall", cold.preset_fall_at, cold.preset_falls, t_preset, 1);
     cold.expect_event("ready rise", cold.ready_rise_at, cold.ready_rises,
-                      next_rise(t_bias, 1000.0, PERIOD_FAST) + (HOLD_FAST - 1) * PERIOD_FAST
-                      + PERIOD_FAST / 2.0, 1);
+                      t_preset + (HOLD_FAST - 1) * PERIOD_FAST + PERIOD_FAST / 2.0, 1);
 
     // en and bias_ok high at power-up, then bias_ok low for one falling edge
     wait_until(7200.0 + OFF_EDGE);
@@ -546,12 +664,13 @@ module wake_sequencer_tb;
     #(300.0);
     late.clear_counts();
     late_bias_ok = 1'b1;
-    t_bias = $realtime;
-    wait_until(next_rise(t_bias, 1000.0, PERIOD_FAST) + (HOLD_SLOW - 1) * PERIOD_FAST
-               + PERIOD_FAST * 0.75);
+    t_bias   = $realtime;
+    t_preset = next_rise(t_bias, 1000.0, PERIOD_FAST);
+    wait_until(t_preset + (HOLD_LOW - 1) * PERIOD_FAST + PERIOD_FAST * 0.75);
     late.expect_event("ready rise", late.ready_rise_at, late.ready_rises,
-                      next_rise(t_bias, 1000.0, PERIOD_FAST) + (HOLD_SLOW - 1) * PERIOD_FAST
-                      + PERIOD_FAST / 2.0, 1);
+                      t_preset + (HOLD_LOW - 1) * PERIOD_FAST + PERIOD_FAST / 2.0, 1);
+    if (late.mode !== 1'b0 || late.mode_low !== 1'b1)
+      late.fail("not in the low mode with fast and low both high");
 
     // en low at power-up, then a plain wake-up
     wait_until(12200.0 + OFF_EDGE);
@@ -569,71 +688,99 @@ module wake_sequencer_tb;
 
     // The instances run with their own defaults, which must be the counts
     // that this bench expects.
-    if (dut.HOLD_FAST != HOLD_FAST || dut.HOLD_SLOW != HOLD_SLOW)
-      main.fail($sformatf("hold counts %0d/%0d, expected %0d/%0d",
-                          dut.HOLD_FAST, dut.HOLD_SLOW, HOLD_FAST, HOLD_SLOW));
+    if (dut.HOLD_FAST != HOLD_FAST || dut.HOLD_SLOW != HOLD_SLOW || dut.HOLD_LOW != HOLD_LOW)
+      main.fail($sformatf("hold counts %0d/%0d/%0d, expected %0d/%0d/%0d",
+                          dut.HOLD_FAST, dut.HOLD_SLOW, dut.HOLD_LOW,
+                          HOLD_FAST, HOLD_SLOW, HOLD_LOW));
 
     seed = 20240611;
-    for (int m = 0; m < 2; m++)
+    for (int m = 0; m < MODES; m++)
       for (int b = 0; b < BIAS_CASES; b++)
         worst_cycles[m][b] = 0.0;
 
-    // Powered down with the clock running while fast and bias_ok wander
+    // Powered down with the clock running while the pins and bias_ok wander
     #(OFF_EDGE);
     main_armed = 1'b1;
-    for (int i = 0; i < 30; i++) begin
+    for (int i = 0; i < 45; i++) begin
       #(37 + ({$random(seed)} % 460));
-      if ({$random(seed)} % 2) fast = ~fast;
-      else                     bias_ok = ~bias_ok;
+      case ({$random(seed)} % 3)
+        0:       fast    = ~fast;
+        1:       low     = ~low;
+        default: bias_ok = ~bias_ok;
+      endcase
     end
     wait_until(20000.0 + OFF_EDGE);
     main.expect_no_event("rst rise",    main.rst_rises);
     main.expect_no_event("preset fall", main.preset_falls);
     main.expect_no_event("ready rise",  main.ready_rises);
 
-    // Wake-up with en swept across one period in 16 steps
-    for (int m = 1; m >= 0; m--)
+    // Wake-up with en swept across one period in 16 steps, in every setting
+    foreach (settings[s])
       for (int b = 0; b < BIAS_CASES; b++)
         for (int k = 0; k < 16; k++)
-          wake_case(m[0], k * (m ? PERIOD_FAST : PERIOD_SLOW) / 16.0 + OFF_EDGE,
-                    bias_delays[b], b);
+          wake_case(settings[s], k * period_of(settings[s]) / 16.0 + OFF_EDGE, bias_delays[b], b);
 
     // bias_ok dropping once ready and during the hold
-    for (int m = 1; m >= 0; m--) begin
+    foreach (settings[s]) begin
       real p;
-      p = m ? PERIOD_FAST : PERIOD_SLOW;
-      bias_drop_case(m[0], 0.1 * p + OFF_EDGE, 0.2 * p);
-      bias_drop_case(m[0], 0.6 * p + OFF_EDGE, 0.2 * p);
-      bias_drop_case(m[0], 0.6 * p + OFF_EDGE, 2.3 * p);
-      bias_hold_case(m[0], 1.2 * p, 1.7 * p);
-      bias_hold_case(m[0], 1.7 * p, 1.9 * p);
-      bias_hold_case(m[0], 0.35 * p, 0.45 * p);
+      p = period_of(settings[s]);
+      bias_drop_case(settings[s], 0.1 * p + OFF_EDGE, 0.2 * p);
+      bias_drop_case(settings[s], 0.6 * p + OFF_EDGE, 0.2 * p);
+      bias_drop_case(settings[s], 0.6 * p + OFF_EDGE, 2.3 * p);
+      bias_hold_case(settings[s], 1.2 * p, 1.7 * p);
+      bias_hold_case(settings[s], 1.7 * p, 1.9 * p);
+      bias_hold_case(settings[s], 0.35 * p, 0.45 * p);
     end
 
-    // fast changing in both directions
-    for (int m = 1; m >= 0; m--) begin
-      real p;
-      p = m ? PERIOD_FAST : PERIOD_SLOW;
-      for (int k = 0; k < 4; k++)
-        change_case(m[0], (k + 0.5) * p / 4.0 + OFF_EDGE);
-      change_in_hold_case(m[0], 1.3 * p + OFF_EDGE);
-      change_in_hold_case(m[0], 1.7 * p + OFF_EDGE);
-      fast_glitch_case(m[0]);
-      change_before_sync_case(m[0]);
-      en_drop_case(m[0]);
-      en_pulse_case(m[0]);
+    // Every change between two modes, by one pin or by both together
+    foreach (settings[s])
+      foreach (settings[t])
+        if (mode_of(settings[s]) != mode_of(settings[t])) begin
+          real p;
+          p = period_of(settings[s]);
+          for (int k = 0; k < 4; k++)
+            change_case(settings[s], settings[t], (k + 0.5) * p / 4.0 + OFF_EDGE);
+          change_in_hold_case(settings[s], settings[t], 1.3 * p + OFF_EDGE);
+          change_in_hold_case(settings[s], settings[t], 1.7 * p + OFF_EDGE);
+          change_before_sync_case(settings[s], settings[t]);
+        end
+
+    // Pulses of either pin, which no falling edge sees
+    foreach (settings[s]) begin
+      glitch_case(settings[s], settings[s] ^ 2'b10);
+      glitch_case(settings[s], settings[s] ^ 2'b01);
     end
 
-    power_down(1'b1);
+    // fast moving in the low mode
+    for (int f = 0; f < 2; f++) begin
+      fast_toggle_case(f[0]);
+      fast_toggle_in_hold_case(f[0], 0.7 * PERIOD_LOW + OFF_EDGE);
+      fast_toggle_in_hold_case(f[0], 1.3 * PERIOD_LOW + OFF_EDGE);
+    end
+
+    // en falling in every setting, then the pins moving in power-down
+    en_drop_case(FAST,     SLOW);
+    en_drop_case(SLOW,     LOW);
+    en_drop_case(LOW,      LOW_FAST);
+    en_drop_case(LOW_FAST, FAST);
+    en_drop_case(FAST,     LOW);
+    foreach (settings[s])
+      en_pulse_case(settings[s]);
+
+    power_down(FAST);
 
     $display("enable to first sample, worst over 16 alignments (cycles):");
-    for (int m = 1; m >= 0; m--)
-      for (int b = 0; b < BIAS_CASES; b++) begin
-        string when;
-        when = "before en     ";
-        if (bias_delays[b] >= 0.0) when = $sformatf("%6.0f ns after", bias_delays[b]);
-        $display("  %s  bias_ok %s  %0.2f", m ? "fast" : "slow", when, worst_cycles[m][b]);
-      end
+    foreach (settings[s])
+      if (settings[s] != LOW_FAST)
+        for (int b = 0; b < BIAS_CASES; b++) begin
+          string name, when;
+          int    m;
+          m    = mode_of(settings[s]);
+          name = (m == FAST_MODE) ? "fast" : ((m == LOW_MODE) ? "low " : "slow");
+          when = "before en     ";
+          if (bias_delays[b] >= 0.0) when = $sformatf("%6.0f ns after", bias_delays[b]);
+          $display("  %s  bias_ok %s  %0.2f", name, when, worst_cycles[m][b]);
+        end
 
     $display("failures = %0d", main.failures + cold.failures + late.failures + off.failures);
     $display("reset_unknowns = %0d",
