@@ -243,32 +243,38 @@ def wake(folder):
     for case in wake_cases(read_columns(folder / "wake.txt")):
         print(case["name"])
         report("wake_cycles", case["cycles"])
-        report("release_tail_pct", case["tail_pct"])
+        if case["steady"]:
+            report("steady_ready_falls", case["ready_falls"])
+        if case["tail_pct"] is not None:
+            report("release_tail_pct", case["tail_pct"])
         report("release_residual_mv", case["residual"] * 1e3)
         report("settle_band_mv", case["band"] * 1e3)
 
 
 def wake_cases(table):
-    """Enable, or a change of fast, to the first settled sample, in cycles of the new mode.
+    """Enable, or a change of mode, to the first settled sample, in cycles of the new mode.
 
     The deck writes an event column for each case, which steps at the case's
-    start, and bound columns, which end a case without starting one.
+    start, and bound columns, which end a case without starting one. A steady
+    column starts a case in which nothing may restart, such as a toggle of
+    fast in the low mode, so ready may stay high through it.
     """
     times, out, given = column(table, "time"), column(table, "out_diff"), column(table, "in_diff")
     ready = column(table, "ready")
     marks = {}
     for name in table:
-        if name.startswith(("event", "bound")):
+        if name.startswith(("event", "bound", "steady")):
             rises = crossings(times, column(table, name), 0.5, True)
             if len(rises) != 1:
                 raise MeasureError(f"{name} rises {len(rises)} times, not once")
             marks[name] = rises[0]
-    events = sorted((when, name) for name, when in marks.items() if name.startswith("event"))
+    events = sorted((when, name) for name, when in marks.items() if name.startswith(("event", "steady")))
     if not events:
         raise MeasureError("the deck wrote no event column")
     windows = phases(table)
     cases = []
     for begin, name in events:
+        steady = name.startswith("steady")
         end = min([when for when in marks.values() if when > begin] + [times[-1]])
         chosen = [window for window in windows if begin < window[1] <= end]
         if len(chosen) < 2:
@@ -277,22 +283,25 @@ def wake_cases(table):
         inputs = [value_at(times, given, start - 2e-9) for start, _ in chosen]
         levels = [value_at(times, out, when) for when in reads]
         flags = [value_at(times, ready, when) > logic_level(table) for when in reads]
-        released = release_index(flags)
+        released = release_index(flags, steady)
         if len(levels) - released < 5:
             raise MeasureError(f"{name}: only {len(levels) - released} samples follow the release")
 
         # Band from the output step of the last four samples' fit
         _, gain, offset = level_fit(inputs[released:], levels[released:], len(levels) - released - 4)
         band = SETTLE_BAND * max(abs(gain * value + offset) for value in inputs[released:])
-        first = first_settled_level(inputs, levels, flags, band)
+        first = first_settled_level(inputs, levels, flags, band, steady)
 
         period = chosen[-1][1] - chosen[-2][1]
+        falls = [when for when in crossings(times, ready, logic_level(table), False) if begin < when < end]
         cases.append({
-            "name":     name,
-            "cycles":   (chosen[first][1] - begin) / period,
-            "tail_pct": release_share(table, begin, reads[-1]),
-            "residual": level_residuals(inputs[released:], levels[released:], 0)[0],
-            "band":     band,
+            "name":        name,
+            "steady":      steady,
+            "cycles":      (chosen[first][1] - begin) / period,
+            "ready_falls": len(falls),
+            "tail_pct":    None if steady and not falls else release_share(table, begin, reads[-1]),
+            "residual":    level_residuals(inputs[released:], levels[released:], 0)[0],
+            "band":        band,
         })
     return cases
 

@@ -185,15 +185,21 @@ def level_residuals(inputs, levels, candidate):
     return [level - guess for level, guess in zip(levels[candidate:], predicted[candidate:])]
 
 
-def release_index(ready):
-    """Index of the first sample after ready was last low."""
+def release_index(ready, steady=False):
+    """Index of the first sample after ready was last low.
+
+    In a steady case ready is meant to stay high, so a ready that is never low
+    releases the first sample.
+    """
     low = [index for index, flag in enumerate(ready) if not flag]
     if not low:
+        if steady:
+            return 0
         raise MeasureError("ready is never low, so no release lies among the samples")
     return low[-1] + 1
 
 
-def first_settled_level(inputs, levels, ready, tolerance):
+def first_settled_level(inputs, levels, ready, tolerance, steady=False):
     """Index of the first sample from which every level lies within tolerance of its fit.
 
     Only samples after the release count. During the reset the output is not
@@ -203,7 +209,7 @@ def first_settled_level(inputs, levels, ready, tolerance):
     """
     if not len(inputs) == len(levels) == len(ready):
         raise MeasureError("each level needs its input and its ready flag")
-    released = release_index(ready)
+    released = release_index(ready, steady)
     given, reached = inputs[released:], levels[released:]
     if len(reached) < 5:
         raise MeasureError(f"only {len(reached)} samples follow the release, fewer than five")

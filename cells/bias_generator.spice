@@ -158,13 +158,37 @@ XCIN  chargeb     charge   vss         vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.35
 * ------------------------------------------------------------------------------
 * Common-mode reference
 * ------------------------------------------------------------------------------
-XSCT  string_top  enb      vdd         vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 3.6 kOhm, shifts vcm by 0.1 %
+* The string draws a fixed current, so low mode has a string of its own at a
+* quarter of it. Only one string is switched in at a time.
+XSCT  string_top  main_onb vdd         vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 3.6 kOhm, shifts vcm by 0.1 %
 XRC1  string_top  tap80    vss sky130_fd_pr__res_high_po_0p35 l=250 $ five 250 kOhm units, 1.4 uA at 1.8 V
 XRC2  tap80       vcm      vss sky130_fd_pr__res_high_po_0p35 l=250
 XRC3  vcm         tap40    vss sky130_fd_pr__res_high_po_0p35 l=250
 XRC4  tap40       tap20    vss sky130_fd_pr__res_high_po_0p35 l=250
 XRC5  tap20       string_bot vss sky130_fd_pr__res_high_po_0p35 l=250
-XSCB  string_bot  bias_en  vss         vss  sky130_fd_pr__nfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XSCB  string_bot  main_on  vss         vss  sky130_fd_pr__nfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+XSLT  low_top     low_onb  vdd         vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
+XRL1  low_top     low80    vss sky130_fd_pr__res_high_po_0p35 l=1000 $ five 1 MOhm units, 0.36 uA at 1.8 V
+XRL2  low80       vcm      vss sky130_fd_pr__res_high_po_0p35 l=1000
+XRL3  vcm         low40    vss sky130_fd_pr__res_high_po_0p35 l=1000
+XRL4  low40       low20    vss sky130_fd_pr__res_high_po_0p35 l=1000
+XRL5  low20       low_bot  vss sky130_fd_pr__res_high_po_0p35 l=1000
+XSLB  low_bot     low_on   vss         vss  sky130_fd_pr__nfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* main_on = bias_en and not mode_low, low_on = bias_en and mode_low
+XMNP1 main_onb    bias_en  vdd         vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMNP2 main_onb    lowb     vdd         vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMNN1 main_onb    bias_en  main_on_mid vss  sky130_fd_pr__nfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMNN2 main_on_mid lowb     vss         vss  sky130_fd_pr__nfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMOP  main_on     main_onb vdd         vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XMON  main_on     main_onb vss         vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.15  as=0.15  pd=1.58   ps=1.58
+XLNP1 low_onb     bias_en  vdd         vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XLNP2 low_onb     mode_low vdd         vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XLNN1 low_onb     bias_en  low_on_mid  vss  sky130_fd_pr__nfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XLNN2 low_on_mid  mode_low vss         vss  sky130_fd_pr__nfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XLOP  low_on      low_onb  vdd         vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XLON  low_on      low_onb  vss         vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.15  as=0.15  pd=1.58   ps=1.58
 
 * The fast string runs only until bias_ok rises. The main string alone would
 * need about 20 us to charge the decoupling capacitors from ground.

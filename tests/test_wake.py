@@ -22,8 +22,12 @@ TAIL    = 28e-6
 TAIL_TAU = (RELEASE - EVENT) / math.log(10)      # tail at 90 % when ready rises
 
 
-def wake_waveform(errors=(), gain=0.5, offset=0.0, sign=1, wander=2e-3):
-    """Columns of a wake case: a wandering output in reset, then released levels with errors added."""
+def wake_waveform(errors=(), gain=0.5, offset=0.0, sign=1, wander=2e-3, mark=("event_a", EVENT), dip=None, at=None):
+    """Columns of a wake case: a wandering output in reset, then released levels with errors added.
+
+    mark names the case's column and the time it steps, dip is a (start, stop)
+    in which ready drops again, and at is the cycle that the errors start at.
+    """
     first = round(RELEASE / PERIOD - 0.5)          # index of the first released phi2
 
     def given(cycle):
@@ -34,7 +38,7 @@ def wake_waveform(errors=(), gain=0.5, offset=0.0, sign=1, wander=2e-3):
         level += gain * given(cycle) + offset
         levels[cycle] = level
     for index, error in enumerate(errors):
-        levels[first + index] += error
+        levels[(first if at is None else at) + index] += error
 
     def reset_output(time):
         return wander * math.cos(2 * math.pi * time / RELEASE)
@@ -53,11 +57,11 @@ def wake_waveform(errors=(), gain=0.5, offset=0.0, sign=1, wander=2e-3):
     for step in range(int(STOP / 5e-9) + 1):
         time = step * 5e-9
         clock = 1.8 if (time % PERIOD) < PERIOD / 2 else 0.0
-        ready = 1.8 if time >= RELEASE else 0.0
+        ready = 1.8 if time >= RELEASE and not (dip and dip[0] <= time < dip[1]) else 0.0
         tail = TAIL * (1 - math.exp(-(time - EVENT) / TAIL_TAU)) if time > EVENT else 0.0
-        event = 1.0 if time >= EVENT else 0.0
+        event = 1.0 if time >= mark[1] else 0.0
         rows.append([time, output(time), given(math.floor(time / PERIOD + 0.25)), clock, ready, tail, event])
-    return ["time", "out_diff", "in_diff", "clk", "ready", "tail", "event_a"], rows
+    return ["time", "out_diff", "in_diff", "clk", "ready", "tail", mark[0]], rows
 
 
 def write_wake(folder, names, rows):
@@ -102,6 +106,43 @@ def test_mismatch_sample_compared_with_itself(tmp_path, offset):
 def test_tail_current_at_release(tmp_path):
     case = wake_case(tmp_path)
     assert case["tail_pct"] == pytest.approx(90.0, abs=0.1)
+
+
+# A steady case starts at 5.52 us, after the release, and nothing restarts
+STEADY = ("steady_a", 5.52e-6)
+
+
+def test_steady_case_without_a_restart(tmp_path):
+    case = wake_case(tmp_path, mark=STEADY)
+    assert case["steady"]
+    assert case["ready_falls"] == 0
+    assert case["cycles"] == pytest.approx(0.48, abs=1e-3)
+    assert case["tail_pct"] is None
+
+
+@pytest.mark.parametrize("error", [1e-3, -1e-3])
+def test_steady_case_with_an_unsettled_sample(tmp_path, error):
+    case = wake_case(tmp_path, mark=STEADY, errors=[error], at=5)
+    assert case["cycles"] == pytest.approx(1.48, abs=1e-3)
+
+
+def test_steady_case_that_restarts(tmp_path):
+    # ready drops from 5.8 to 6.2 us, so the sample read at 5.99 us is not released
+    case = wake_case(tmp_path, mark=STEADY, dip=(5.8e-6, 6.2e-6))
+    assert case["ready_falls"] == 1
+    assert case["cycles"] == pytest.approx(1.48, abs=1e-3)
+    assert case["tail_pct"] == pytest.approx(100.0, abs=1.0)
+
+
+def test_event_case_without_a_release_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        wake_case(tmp_path, mark=("event_a", 5.52e-6))
+
+
+def test_steady_falls_printed(tmp_path, capsys):
+    write_wake(tmp_path, *wake_waveform(mark=STEADY, dip=(5.8e-6, 6.2e-6)))
+    figures.wake(tmp_path)
+    assert "steady_ready_falls = 1" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("missing", ["out_diff", "in_diff", "clk", "ready", "tail", "event_a"])

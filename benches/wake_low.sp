@@ -1,0 +1,69 @@
+* wake_low.sp : enable to first settled sample, low-power mode
+.include whole.spice
+
+* Cases: power-up with en high (bootstrap capacitors and outputs start at 0 V),
+* en just after a falling edge (worst alignment), en just before one (best),
+* a change into low from fast with both pins moving, and fast toggled twice
+* while low stays high, which must restart nothing. Each event column steps at
+* its case's start, the steady column at the toggle; a boundary column ends a
+* case without starting one.
+
+* ------------------------------------------------------------------------------
+* Supply, clocks of both modes, en, fast, low and input
+* ------------------------------------------------------------------------------
+.param step_cap=20n
+VSUP  vdd        0 pwl(0 0 2u {vdd})
+VC1   c1         0 pulse(0 1 0 1n 1n 499n 1u)
+VC16  c16        0 pulse(0 1 0 1n 1n 7999n 16u)
+VSEL  csel       0 pwl(0 0 434.25u 0 434.251u 1 448.25u 1 448.251u 0)
+BCLK  clk_drive  0 v = v(vdd)*(v(csel) > 0.5 ? v(c1) : v(c16))
+VENS  en_state   0 pwl(0 1 138.2u 1 138.202u 0 152.05u 0 152.052u 1 290.2u 1 290.202u 0 295.95u 0 295.952u 1)
+BEN   en_drive   0 v = v(vdd)*v(en_state)
+VFS   fast_state 0 pwl(0 0 434.25u 0 434.251u 1 448.25u 1 448.251u 0 584.25u 0 584.251u 1 616.25u 1 616.251u 0)
+BFAST fast_drive 0 v = v(vdd)*v(fast_state)
+VLS   low_state  0 pwl(0 1 434.25u 1 434.251u 0 448.25u 0 448.251u 1)
+BLOW  low_drive  0 v = v(vdd)*v(low_state)
+VI1   i1         0 pulse(0.8 -0.8 0.75u 2n 2n 998n 2u)
+VI16  i16        0 pulse(0.8 -0.8 12u 2n 2n 15998n 32u)
+BIN   in_diff    0 v = v(csel) > 0.5 ? v(i1) : v(i16)
+
+* ------------------------------------------------------------------------------
+* Case markers
+* ------------------------------------------------------------------------------
+VEA   event_a    0 pwl(0 0 2u 0 2.001u 1)
+VBA   bound_a    0 pwl(0 0 138.2u 0 138.201u 1)
+VEB   event_b    0 pwl(0 0 152.05u 0 152.051u 1)
+VBB   bound_b    0 pwl(0 0 290.2u 0 290.201u 1)
+VEC   event_c    0 pwl(0 0 295.95u 0 295.951u 1)
+VBC   bound_c    0 pwl(0 0 434.2u 0 434.201u 1)
+VED   event_d    0 pwl(0 0 448.25u 0 448.251u 1)
+VSE   steady_e   0 pwl(0 0 584.25u 0 584.251u 1)
+
+* The figures compare levels to a 0.1 % band (0.4 mV on the 0.4 V step). The default reltol of
+* 1e-3 leaves errors of about 0.5 mV from cycle to cycle, so it is set to 1e-4. The step cap
+* follows the period, as in settle_low.
+.option reltol=1e-4
+.tran {step_cap} 688.25u
+.control
+set wr_singlescale
+set wr_vecnames
+* Print 15 digits, because the steps at a breakpoint can be closer than the
+* default digits show, and the figures refuse a time that does not rise.
+set numdgt=15
+run
+* the first stage's tail current, to show how far the bias has come at release
+let tail     = i(v.xdut.xota.vtail)
+let out_diff = v(outp)-v(outn)
+let in_diff  = v(in_diff)
+let clk      = v(clk)
+let ready    = v(ready)
+let event_a  = v(event_a)
+let event_b  = v(event_b)
+let event_c  = v(event_c)
+let event_d  = v(event_d)
+let steady_e = v(steady_e)
+let bound_a  = v(bound_a)
+let bound_b  = v(bound_b)
+let bound_c  = v(bound_c)
+wrdata wake.txt out_diff in_diff clk ready tail event_a event_b event_c event_d steady_e bound_a bound_b bound_c
+.endc
