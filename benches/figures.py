@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import (MeasureError, average, clock_edges, column, crossings, device_densities,  # noqa: E402
                      first_settled_level, gain_error_pct, level_fit, level_residuals, noise_shares,
                      on_time_constants, overshoot_pct, phase_margin, read_columns, read_raw_ascii, release_index,
-                     settling_time, unity_crossing, value_at)
+                     settling_time, unity_crossing, value_at, window_peak)
 
 SETTLE_BAND   = 1e-3     # 0.1 % of the output step
 SAMPLE_MARGIN = 10e-9    # read the output this long before the phase ends
@@ -409,6 +409,82 @@ def switches(folder):
     report("ron_c_ns", worst * 1e9)
 
 
+# ------------------------------------------------------------------------------
+# Class-AB action of the second stage
+# ------------------------------------------------------------------------------
+
+SIDES   = ("p", "n")
+DEVICES = ("pullup", "mirror", "sink", "pulldown")
+
+
+def rest_window(table, first_step):
+    """The whole clock period that ends where the first stepped phi2 starts."""
+    _, falling = clock_edges(table)
+    earlier = [edge for edge in falling if edge < first_step]
+    if not earlier:
+        raise MeasureError("no whole clock period comes before the step")
+    require_ready(table, earlier[-1], first_step)
+    return earlier[-1], first_step
+
+
+def side_currents(table, side):
+    currents = {device: column(table, f"{device}_{side}") for device in DEVICES[:3]}
+    currents["pulldown"] = [mirror + sink for mirror, sink in zip(currents["mirror"], currents["sink"])]
+    return currents
+
+
+def class_ab_sides(table):
+    """Each side's quiescent and peak currents, their ratios and the mirror's share of the pull-down.
+
+    The quiescent current is the mean over the clock period before the step,
+    the peak the largest value inside the phi2s that carry the 0.8 V step.
+    """
+    times = column(table, "time")
+    windows = [(cycle["start"], cycle["end"]) for cycle in step_cycles(table)]
+    rest = rest_window(table, windows[0][0])
+    found = {}
+    for side in SIDES:
+        currents = side_currents(table, side)
+        figures = {}
+        for device in DEVICES:
+            quiescent = average(times, currents[device], *rest)
+            if quiescent <= 0:
+                raise MeasureError(f"{device}_{side} is {quiescent * 1e6:.3g} uA at rest")
+            peak, when = window_peak(times, currents[device], windows)
+            figures[device] = {"quiescent": quiescent, "peak": peak, "ratio": peak / quiescent, "when": when}
+        pulldown = figures["pulldown"]
+        figures["share_rest"] = 100 * figures["mirror"]["quiescent"] / pulldown["quiescent"]
+        figures["share_peak"] = 100 * value_at(times, currents["mirror"], pulldown["when"]) / pulldown["peak"]
+        found[side] = figures
+    return found
+
+
+def worse_side(sides):
+    """Each device from the side on which it rises least, the larger share at rest and the smaller at the peak."""
+    worse = {device: min((sides[side][device] for side in SIDES), key=lambda figures: figures["ratio"])
+             for device in DEVICES}
+    worse["share_rest"] = max(sides[side]["share_rest"] for side in SIDES)
+    worse["share_peak"] = min(sides[side]["share_peak"] for side in SIDES)
+    return worse
+
+
+def report_class_ab(figures, suffix=""):
+    for device in DEVICES:
+        report(f"{device}_quiescent_ua{suffix}", figures[device]["quiescent"] * 1e6)
+        report(f"{device}_peak_ua{suffix}", figures[device]["peak"] * 1e6)
+        report(f"{device}_ratio{suffix}", figures[device]["ratio"])
+    report(f"mirror_share_rest_pct{suffix}", figures["share_rest"])
+    report(f"mirror_share_peak_pct{suffix}", figures["share_peak"])
+
+
+def class_ab(folder):
+    check_log(folder)
+    sides = class_ab_sides(read_columns(folder / "class_ab.txt"))
+    for side in SIDES:
+        report_class_ab(sides[side], f"_{side}")
+    report_class_ab(worse_side(sides))
+
+
 COMMANDS = {
     "switches": switches,
     "op": operating_point,
@@ -421,6 +497,7 @@ COMMANDS = {
     "power": supply_power,
     "powerdown": powerdown,
     "startup": startup,
+    "class_ab": class_ab,
 }
 
 

@@ -90,6 +90,15 @@ def average(times, values, start, stop):
     return area / (stop - start)
 
 
+def window_peak(times, values, windows):
+    """(value, time) of the largest sample that lies inside any of the (start, stop) windows."""
+    inside = [(value, time) for time, value in zip(times, values)
+              if any(start <= time <= stop for start, stop in windows)]
+    if not inside:
+        raise MeasureError("no sample lies inside the windows")
+    return max(inside)
+
+
 def settling_time(times, values, start, stop, band):
     """Time from start until the waveform last leaves +-band around its value at stop."""
     final = value_at(times, values, stop)
