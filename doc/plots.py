@@ -11,13 +11,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from figures import logic_level, open_loop_figures, spot_noise, step_cycles, wake_cases  # noqa: E402
+from figures import class_ab_sides, logic_level, open_loop_figures, spot_noise, step_cycles, wake_cases  # noqa: E402
 from measure import MeasureError, clock_edges, column, crossings, read_columns, value_at  # noqa: E402
 
-NOISE_SPOT   = 100e3
-OSR          = 128
-WAKE_FALL    = "bound_a"    # en falls with this marker in wake_fast
-WAKE_RISE    = "event_b"    # and rises with this one, just after a falling clock edge
+NOISE_SPOT    = 100e3
+OSR           = 128
+WAKE_FALL     = "bound_a"            # en falls with this marker in wake_fast
+WAKE_RISE     = "event_b"            # and rises with this one, just after a falling clock edge
+CLASS_AB_SIDE = "p"
+CLASS_AB_SPAN = (-10e-9, 120e-9)     # shown about each step's falling clock edge
+CURVES        = ("settle_fast", "settle_slow", "open_loop", "wake_fast", "noise", "spectrum", "class_ab")
 WIDTH, HEIGHT, DPI = 6.0, 3.5, 100
 
 
@@ -47,7 +50,15 @@ def circuit_source(folder):
         return "extracted core"
     if re.search(r"^\.subckt\s+ota_core\b", text, re.MULTILINE | re.IGNORECASE):
         return "core schematic"
-    raise MeasureError(f"{cells} holds no ota_core")
+
+    # A deck that places the core's two stages itself leaves ota_core out of the cells
+    deck = folder / "run.sp"
+    if deck.is_file():
+        placed = deck.read_text(errors="replace")
+        if all(re.search(rf"^\.subckt\s+{stage}\b", placed, re.MULTILINE | re.IGNORECASE)
+               for stage in ("first_stage", "second_stage")):
+            return "core schematic"
+    raise MeasureError(f"{cells} holds no ota_core, and the deck places no core of its own")
 
 
 def corner_label(folder):
@@ -131,23 +142,50 @@ def spectrum_marks(table):
 
 
 # ------------------------------------------------------------------------------
+# Class-AB action
+# ------------------------------------------------------------------------------
+
+def class_ab_marks(table, side=CLASS_AB_SIDE):
+    """One side's figures, and the first step of each sign with the input it carries."""
+    figures = class_ab_sides(table)[side]
+    times, given = column(table, "time"), column(table, "in_diff")
+    steps = []
+    for rising in (True, False):
+        chosen = [cycle for cycle in step_cycles(table)
+                  if (value_at(times, given, cycle["start"] - 2e-9) > 0) == rising]
+        if not chosen:
+            raise MeasureError(f"no {'positive' if rising else 'negative'} step in the run")
+        steps.append((chosen[0], value_at(times, given, chosen[0]["start"] - 2e-9)))
+    return {"side": side, "figures": figures, "steps": steps}
+
+
+# ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------
 
-def figure(rows=1):
+def pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     plt.rcParams.update({"font.size": 7, "axes.titlesize": 8, "lines.linewidth": 1.0})
-    shape, axes = plt.subplots(rows, 1, figsize=(WIDTH, HEIGHT), dpi=DPI, sharex=True, squeeze=False)
+    return plt
+
+
+def figure(rows=1):
+    shape, axes = pyplot().subplots(rows, 1, figsize=(WIDTH, HEIGHT), dpi=DPI, sharex=True, squeeze=False)
     return shape, [row[0] for row in axes]
 
 
-def save(shape, path):
+def save(shape, path, colors=None):
     shape.tight_layout()
     shape.savefig(path, dpi=DPI)
     import matplotlib.pyplot as plt
     plt.close(shape)
+
+    # Four panels of antialiased lines come close to 50 kB, and a palette of a few dozen colors looks the same
+    if colors:
+        from PIL import Image
+        Image.open(path).convert("RGB").quantize(colors).save(path, optimize=True)
     print(f"wrote {path} ({path.stat().st_size // 1024} kB)")
 
 
@@ -267,6 +305,41 @@ def draw_spectrum(table, marks, label, path):
     save(shape, path)
 
 
+def draw_class_ab(table, marks, label, path):
+    side, figures = marks["side"], marks["figures"]
+    letter = {"p": "A", "n": "B"}[side]
+    devices = (("pullup", f"pull-up XMP{letter}", "tab:red"),
+               ("mirror", f"mirror XMM{letter}", "tab:purple"),
+               ("sink", f"sink XMD{letter}", "tab:green"),
+               ("pulldown", "whole pull-down", "black"))
+    times, out = column(table, "time"), column(table, "out_diff")
+    currents = {"pullup": column(table, f"pullup_{side}"), "mirror": column(table, f"mirror_{side}"),
+                "sink": column(table, f"sink_{side}")}
+    currents["pulldown"] = [mirror + sink for mirror, sink in zip(currents["mirror"], currents["sink"])]
+
+    shape, axes = pyplot().subplots(2, 2, figsize=(WIDTH, HEIGHT), dpi=DPI, sharex="col", sharey="row")
+    for column_index, (cycle, given) in enumerate(marks["steps"]):
+        upper, lower = axes[0][column_index], axes[1][column_index]
+        index = [position for position, time in enumerate(times)
+                 if CLASS_AB_SPAN[0] <= time - cycle["start"] <= CLASS_AB_SPAN[1]]
+        nanoseconds = [(times[position] - cycle["start"]) * 1e9 for position in index]
+        upper.plot(nanoseconds, [out[position] for position in index], color="tab:blue")
+        upper.set_title(f"{given:+.1f} V step")
+        for device, name, color in devices:
+            found = figures[device]
+            lower.plot(nanoseconds, [currents[device][position] * 1e6 for position in index], color=color,
+                       label=f"{name}, {found['quiescent'] * 1e6:.0f} to {found['peak'] * 1e6:.0f} uA")
+            lower.axhline(found["quiescent"] * 1e6, color=color, linestyle=":", linewidth=0.6)
+        lower.set_xlabel("time from clk's falling edge (ns)")
+        for axis in (upper, lower):
+            axis.grid(True, linewidth=0.3)
+    axes[0][0].set_ylabel("out_diff (V)")
+    axes[1][0].set_ylabel(f"side {side} (uA)")
+    axes[1][1].legend(loc="upper right", fontsize=6)
+    shape.suptitle(f"Second-stage currents through the 0.8 V steps, fast mode, {label}", fontsize=8)
+    save(shape, path, colors=64)
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -292,38 +365,50 @@ def main(argv):
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent), help="folder for the PNG files")
     parser.add_argument("--spectrum", help="spectrum.txt to plot in place of the model bench's")
     parser.add_argument("--skip-spectrum", action="store_true", help="leave the loop's spectrum out")
+    parser.add_argument("--only", nargs="+", choices=CURVES, metavar="CURVE",
+                        help=f"draw these curves alone ({', '.join(CURVES)})")
     options = parser.parse_args(argv)
     runs, corner, out = Path(options.runs), options.corner, Path(options.out)
+    chosen = set(options.only or CURVES)
+    if options.skip_spectrum:
+        chosen.discard("spectrum")
 
     # Every input is read and measured before anything is drawn, so a bad file leaves no plot behind
-    settles, responses, densities = [], [], []
+    drawings, responses, densities = [], [], []
     for mode in ("fast", "slow"):
-        table, label = bench_table(runs, f"settle_{mode}", corner, "settle.txt")
-        settles.append((mode, table, slowest(step_cycles(table)), label))
-        table, label = bench_table(runs, f"ac_{mode}", corner, "ac.txt")
-        responses.append((mode, table, label, open_loop_figures(table)))
-        table, label = bench_table(runs, f"noise_{mode}", corner, "noise.txt")
-        frequency, density = input_density(table)
-        densities.append((mode, frequency, density, label, spot_noise(frequency, density, NOISE_SPOT)))
-    wake, wake_label = bench_table(runs, "wake_fast", corner, "wake.txt")
-    wake_found = wake_marks(wake, wake_cases(wake))
-    spectrum = None
-    if not options.skip_spectrum:
+        if f"settle_{mode}" in chosen:
+            table, label = bench_table(runs, f"settle_{mode}", corner, "settle.txt")
+            drawings.append((draw_settling, table, slowest(step_cycles(table)), label, mode,
+                             out / f"settle_{mode}.png"))
+        if "open_loop" in chosen:
+            table, label = bench_table(runs, f"ac_{mode}", corner, "ac.txt")
+            responses.append((mode, table, label, open_loop_figures(table)))
+        if "noise" in chosen:
+            table, label = bench_table(runs, f"noise_{mode}", corner, "noise.txt")
+            frequency, density = input_density(table)
+            densities.append((mode, frequency, density, label, spot_noise(frequency, density, NOISE_SPOT)))
+    if responses:
+        drawings.append((draw_open_loop, responses, out / "open_loop.png"))
+    if "wake_fast" in chosen:
+        wake, wake_label = bench_table(runs, "wake_fast", corner, "wake.txt")
+        drawings.append((draw_wake, wake, wake_marks(wake, wake_cases(wake)), wake_label, out / "wake_fast.png"))
+    if densities:
+        drawings.append((draw_noise, densities, out / "noise.png"))
+    if "spectrum" in chosen:
         spectrum = read_columns(spectrum_file(runs, corner, options.spectrum))
-        spectrum_found = spectrum_marks(spectrum)
+        drawings.append((draw_spectrum, spectrum, spectrum_marks(spectrum), f"{corner}, model",
+                         out / "spectrum.png"))
+    if "class_ab" in chosen:
+        table, label = bench_table(runs, "class_ab", corner, "class_ab.txt")
+        drawings.append((draw_class_ab, table, class_ab_marks(table), label, out / "class_ab.png"))
 
     try:
         import matplotlib  # noqa: F401
     except ImportError:
         raise MeasureError("matplotlib is missing; make plots installs it in build/venv") from None
     out.mkdir(parents=True, exist_ok=True)
-    for mode, table, case, label in settles:
-        draw_settling(table, case, label, mode, out / f"settle_{mode}.png")
-    draw_open_loop(responses, out / "open_loop.png")
-    draw_wake(wake, wake_found, wake_label, out / "wake_fast.png")
-    draw_noise(densities, out / "noise.png")
-    if spectrum is not None:
-        draw_spectrum(spectrum, spectrum_found, f"{corner}, model", out / "spectrum.png")
+    for draw, *arguments in drawings:
+        draw(*arguments)
 
 
 if __name__ == "__main__":

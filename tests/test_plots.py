@@ -5,6 +5,7 @@
 import cmath
 import math
 import sys
+import types
 from pathlib import Path
 
 import pytest
@@ -14,6 +15,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 
 import plots  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from test_class_ab import class_ab_table  # noqa: E402
 
 CASES  = ROOT / "tests" / "cases"
 PERIOD = 1e-6
@@ -225,3 +227,63 @@ def test_garbled_spectrum_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         plots.spectrum_marks(plots.read_columns(path))
+
+
+# ------------------------------------------------------------------------------
+# Class-AB action
+# ------------------------------------------------------------------------------
+
+def test_class_ab_marks():
+    marks = plots.class_ab_marks(class_ab_table())
+    assert marks["side"] == "p"
+    (rising, up), (falling, down) = marks["steps"]
+    assert (up, down) == (pytest.approx(0.8), pytest.approx(-0.8))
+    assert rising["start"] == pytest.approx(2.5e-6, abs=2e-9)
+    assert falling["start"] == pytest.approx(3.5e-6, abs=2e-9)
+    assert marks["figures"]["pullup"]["ratio"] == pytest.approx(2.0, rel=1e-6)
+    assert marks["figures"]["mirror"]["ratio"] == pytest.approx(3.0, rel=1e-6)
+    assert plots.class_ab_marks(class_ab_table(), "n")["figures"]["mirror"]["ratio"] == pytest.approx(3.5, rel=1e-6)
+
+
+def test_class_ab_without_a_negative_step_fails():
+    table = class_ab_table()
+    table["in_diff"] = [abs(value) for value in table["in_diff"]]
+    with pytest.raises(MeasureError):
+        plots.class_ab_marks(table)
+
+
+def test_core_placed_by_the_deck(tmp_path):
+    (tmp_path / "cells.spice").write_text("* cmfb1\n.subckt cmfb1 vdd vss\n.ends\n")
+    (tmp_path / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.subckt first_stage vdd vss\n.ends\n"
+                                     ".subckt second_stage vdd vss\n.ends\n")
+    assert plots.circuit_source(tmp_path) == "core schematic"
+    (tmp_path / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.subckt second_stage vdd vss\n.ends\n")
+    with pytest.raises(MeasureError):
+        plots.circuit_source(tmp_path)
+
+
+def test_class_ab_drawn_alone(tmp_path, monkeypatch):
+    folder = tmp_path / "class_ab" / "tt"
+    folder.mkdir(parents=True)
+    table = class_ab_table()
+    write_table(folder / "class_ab.txt", table)
+    (folder / "cells.spice").write_text("* cmfb2\n.subckt cmfb2 vdd vss\n.ends\n")
+    (folder / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.subckt first_stage vdd vss\n.ends\n"
+                                   ".subckt second_stage vdd vss\n.ends\n")
+
+    # The drawing is replaced, so the test runs without matplotlib as well
+    drawn = []
+    monkeypatch.setitem(sys.modules, "matplotlib", sys.modules.get("matplotlib", types.ModuleType("matplotlib")))
+    monkeypatch.setattr(plots, "draw_class_ab", lambda *arguments: drawn.append(arguments))
+    plots.main([str(tmp_path), "--only", "class_ab", "--out", str(tmp_path / "png")])
+    assert len(drawn) == 1
+    _, marks, label, path = drawn[0]
+    assert label == "tt, 1.8 V, 27 C, core schematic"
+    assert path == tmp_path / "png" / "class_ab.png"
+    assert marks["figures"]["pulldown"]["ratio"] == pytest.approx(1.328, rel=1e-6)
+
+
+def test_missing_class_ab_run_fails_before_drawing(tmp_path):
+    with pytest.raises(MeasureError):
+        plots.main([str(tmp_path), "--only", "class_ab", "--out", str(tmp_path / "png")])
+    assert not (tmp_path / "png").exists()
