@@ -111,7 +111,7 @@ The source column names how the amplifier core was simulated. The start-up row r
 
 ## 5 Settling
 
-The integrator is measured with a 0.8 V differential input step, which gives a 0.4 V output step because Cs/Ci is 0.5. Settling time is counted from clk's falling edge, the start of the integration phase, so it includes the non-overlap of the phase generator (about 5 ns). The output is read 10 ns before the rising edge that ends the phase, and the settling time is the last time the output leaves a band of 0.1 % of its step (0.4 mV) about that level. The curves below are the slowest of the three 0.8 V steps in each run. Every curve in this datasheet was drawn by `make plots` from the tt folders of run A (extracted core, and the model for the spectrum).
+The integrator is measured with a 0.8 V differential input step, which gives a 0.4 V output step because Cs/Ci is 0.5. Settling time is counted from clk's falling edge, the start of the integration phase, so it includes the non-overlap of the phase generator (about 5 ns). The output is read 10 ns before the rising edge that ends the phase, and the settling time is the last time the output leaves a band of 0.1 % of its step (0.4 mV) about that level. The curves below are the slowest of the three 0.8 V steps in each run. Every curve in this datasheet except that of section 6 was drawn by `make plots` from the tt folders of run A (extracted core, and the model for the spectrum).
 
 ![Settling, fast mode](settle_fast.png)
 
@@ -119,7 +119,40 @@ The integrator is measured with a 0.8 V differential input step, which gives a 0
 
 Run A reads 82.5 ns in fast mode and 220.1 ns in slow mode at tt. Slow mode runs the amplifier at a quarter of the fast mode's current. Its worst corner is ff_hot (358.2 ns), where vrz sits at the rail and Rz stays above its target (design notes, 1.10).
 
-## 6 Open-loop gain and phase
+## 6 Class-AB output stage
+
+Each side of the second stage has a common-source pull-up (XMPA on outp, XMPB on outn) driven from its own o1, and a pull-down of two devices in parallel. The nonlinear mirror (XMMA, XMMB) senses the opposite o1 through a twelfth-size copy of the pull-up. Its input device (XMTA, XMTB) works in triode below a cascode whose gate is vtri, so the mirror current grows with the square of the sensed current ("98-dB Gain Class-AB OTA With 100 pF Load Capacitor in 180-nm Digital CMOS Process", Section II.D). The common-mode sink (XMDA, XMDB) is driven by cmfb2 and carries the rest of the pull-down. When a step drives o1p down and o1n up, XMPA conducts more and the mirror under it turns down, while on outn XMPB turns down and XMMB rises.
+
+The class_ab bench reads these currents through the 0.8 V steps of the fast-mode settling bench (+0.8 V, -0.8 V and +0.8 V, 1 MHz). The core's extraction names no device, so the bench places first_stage and second_stage from their schematics and reads each drain current as a device parameter. Every other block is the same as in the settling bench. The quiescent current is the mean over the clock period before the first step, while the integrator runs with a zero input, and the peak is the largest value inside the three integration phases that carry a step. The curve below shows side p through the first step of each sign (run B, tt, core schematic), drawn by `make plots` with `PLOT_FLAGS="--only class_ab"` from the run's tt folder. The dotted lines are the quiescent currents.
+
+![Second-stage currents through the step](class_ab.png)
+
+The table gives the figures of run B, which is `signoff sim signoff/cisora.toml class_ab -j 2` at tt, ss_cold and ss_hot, one corner at a time, on commit f8de0de with the core's schematic. It is a single-bench run, not a sign-off. Each device's figures come from the side on which it rises least. The share at rest is the larger of the two sides, and the share at the peak, taken where the whole pull-down peaks, is the smaller. The rows named in brackets are stretch rows with no limit.
+
+| Figure                                                             | tt       | ss_cold  | ss_hot   |
+|--------------------------------------------------------------------|----------|----------|----------|
+| Pull-up, quiescent                                                 | 254.2 uA | 233.0 uA | 270.4 uA |
+| Pull-up, peak                                                      | 497.0 uA | 451.9 uA | 496.5 uA |
+| Pull-up, peak over quiescent (class_ab_pullup_ratio)               | 1.96     | 1.94     | 1.84     |
+| Mirror, quiescent                                                  | 31.3 uA  | 27.5 uA  | 32.7 uA  |
+| Mirror, peak                                                       | 87.0 uA  | 71.3 uA  | 86.6 uA  |
+| Mirror, peak over quiescent (class_ab_mirror_ratio)                | 2.78     | 2.59     | 2.65     |
+| Sink, quiescent                                                    | 222.7 uA | 205.6 uA | 237.6 uA |
+| Sink, peak                                                         | 251.2 uA | 234.2 uA | 256.2 uA |
+| Sink, peak over quiescent                                          | 1.13     | 1.14     | 1.08     |
+| Whole pull-down, quiescent                                         | 254.0 uA | 233.1 uA | 270.3 uA |
+| Whole pull-down, peak                                              | 328.3 uA | 296.6 uA | 338.4 uA |
+| Whole pull-down, peak over quiescent (class_ab_pulldown_ratio)     | 1.29     | 1.27     | 1.25     |
+| Mirror share of the pull-down at rest (class_ab_mirror_share_rest) | 12.3 %   | 11.8 %   | 12.1 %   |
+| Mirror share at the pull-down's peak (class_ab_mirror_share_peak)  | 26.5 %   | 24.0 %   | 25.5 %   |
+
+The other side rises a little more. Its mirror rises 3.05, 2.88 and 2.86 times and its whole pull-down 1.30, 1.28 and 1.26 times at tt, ss_cold and ss_hot.
+
+The mirror's share of the pull-down is capped for stability. Its incremental gain is about 3 I_m/I_s, so a common-mode rise of both o1 nodes takes more current out of the mirrors than out of the pull-ups once the mirror carries more than one third of the quiescent pull-down. The second stage's common-mode transconductance then turns positive, and Cc would close a positive common-mode loop at o1. The mirror is therefore held to at most a third, and rows mirror_share_fast and mirror_share_slow hold it to 20 % (13.0 % at tt in run A), with cmfb2's sinks carrying the rest. This is why the whole pull-down rises far less than the mirror.
+
+Run B agrees with this. In the running integrator the mirror carries 11.8 % to 12.3 % of the pull-down at rest, so its rise of 2.6 to 2.8 times adds only 0.19 to 0.22 of the quiescent current to the pull-down. With the sink held still, a share s and a mirror ratio r would give a pull-down ratio of 1 + s (r - 1), which is 1.19 to 1.22. The sinks add another 0.05 to 0.08, and both peak together about 46 ns after the edge at tt, which points to their shared gate vc2 from cmfb2 rather than to the mirror. At the pull-down's peak the mirror carries at most 28.7 % of it on either side. The output still slews down about as fast as up, because the pull-up on the falling side turns down at the same time. In the curve XMPA falls from 254 uA to below 60 uA through the -0.8 V step, while XMMA rises from 31 uA to 87 uA.
+
+## 7 Open-loop gain and phase
 
 The open-loop response is taken with both common-mode loops closed, the differential loop broken for AC only, 20 pF per side and the phi2 network (Ci in series with Cs) on each output. The phase margin is read where the open-loop gain crosses 0 dB, which is the unity-feedback case and harder than the integrator's own loop, whose feedback factor is about 0.62. The curves below come from run A (tt, extracted core).
 
@@ -134,7 +167,7 @@ The table gives the figures of run A at tt. The unity-gain frequency and the pol
 | Phase margin                 | 67.5 deg   | 70.6 deg   |
 | Pole of the nonlinear mirror | 1193 MHz   | 595 MHz    |
 
-## 7 Wake-up timing
+## 8 Wake-up timing
 
 The bias enable (bias_en) follows en at once, so the bias starts without waiting for a clock. The sequencer holds rst, preset and ready in reset until both en and bias_ok are high. It takes en on a falling edge of clk, counts one rising edge in either mode, and releases rst and preset on the next falling edge, which starts an integration phase. The ready output rises with them, and the first sample is valid at the rising edge that ends that phase. The last sampling phase of the hold has already charged Cs. A change of fast while enabled drops ready, raises rst and preset, switches the mode on the same edge and runs the hold again.
 
@@ -153,21 +186,21 @@ The bias settles to within 5 % of its final value 0.40 us after en, well within 
 
 The sequencer is placed and routed with the kit's sky130_fd_sc_hd cells by the stock OpenROAD flow (`make seq`), on a die of 60 um by 60 um. Run A's seq_flow bench read a worst setup slack of 47.924 ns and a worst hold slack of 0.158 ns over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, and no routing DRC or antenna violation. Its self-checking Icarus testbench reported no failure and no unknown output after reset. The planted fault restart_from_zero, which restarts the hold counter from 0 after a change of fast, gave 32 failures there.
 
-## 8 Noise
+## 9 Noise
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient run. The input noise of the clocked integrator is therefore an estimate, taken from .noise on the amplifier in the open-loop configuration of section 6 and referred to the differential input. Sampled noise and the folding of wideband noise by the clock are not included. The curves below come from run A (tt, extracted core).
+ngspice has no periodic noise analysis, and its devices are silent in a transient run. The input noise of the clocked integrator is therefore an estimate, taken from .noise on the amplifier in the open-loop configuration of section 7 and referred to the differential input. Sampled noise and the folding of wideband noise by the clock are not included. The curves below come from run A (tt, extracted core).
 
 ![Input noise density](noise.png)
 
 At 100 kHz run A reads 29.9 nV/rtHz in fast mode and 44.7 nV/rtHz in slow mode at tt. The worst corner is ss_hot in both modes (33.4 and 51.8 nV/rtHz), against the stretch limit of 60 nV/rtHz. On the core's schematic the input pair gives 58 % of the output noise power in fast mode at tt, most of it as flicker noise. In slow mode the pair runs in weak inversion, and at ss_hot the pair, the first stage's sinks and the folding sources give 42 %, 39 % and 19 %, mostly as thermal noise (design notes, 1.9). The extraction renumbers the core's devices, so run A does not name its contributors.
 
-## 9 Power and power-down
+## 10 Power and power-down
 
 The supply power is averaged over the last four whole cycles of a run in which ready is high and the input alternates between 0.4 V and -0.4 V. The 10 uA of the bench's reference leg is drawn from vdd and counted. Run A reads 1.26 mW in fast mode and 0.326 mW in slow mode at tt.
 
 When en is low the bias generator is off and the series switch of the reference diode opens, so iref rises to vdd and draws no current. The o1 nodes are clamped to vdd, which turns the pull-ups and the nonlinear mirrors off, and the phase generator is gated by en, so no switch toggles while clk runs. The supply current 10 us after en falls, with the reference leg counted, is 0.118 uA at ff_hot in run A against the limit of 2 uA. The planted fault that holds the reference switch closed reads 10.2 uA there and is caught by this row.
 
-## 10 Real-number model and loop SQNR
+## 11 Real-number model and loop SQNR
 
 The real-number model is the integrator as a system designer uses it. In each mode it carries the amplifier's DC gain A0, the fitted closed-loop time constant of the integration phase, the slew rate, the delay t0 from clk's falling edge to the start of phi2, and the wake delay. A step of the integration phase starts t0 after the falling edge, follows the slew rate while the error is larger than the slew rate times the time constant, and then decays with the fitted time constant. Finite gain leaves a fraction 1/(1 + beta A0) of each step, with the feedback factor beta. The ready output follows the wake delay, which is the bias start-up plus the hold in whole cycles. A single pole at beta times the unity-gain frequency would miss the transistors' settling by more than 10 %, because the second pole and the non-overlap slow the loop, so the model uses the fitted time constant and t0.
 
@@ -198,7 +231,7 @@ The loop's SQNR at an oversampling ratio of 128 is 83.7 dB at -6.0 dBFS (row mod
 
 The planted fault mode_units_inverted switches the bias generator's slow-mode units in for fast mode, so fast mode runs at a quarter of its current. On a patched copy of commit 0852051 the model bench at tt refitted the fast-mode time constant from 9.40 to 19.63 ns and the slew rate from 20.1 to 5.05 V/us, and read 174.6 ns for the model against 231.8 ns for the transistors (24.7 %). In run A the fault check caught it by row settle_fast, which read 165.3 ns to 324.6 ns over the corners.
 
-## 11 Drawn core
+## 12 Drawn core
 
 The amplifier core is drawn by a klayout.db script and covers 126.2 um by 130.3 um (16,444 um2). The picture below is made by `make picture`.
 
@@ -227,7 +260,7 @@ The extraction moves the figures at tt and at the worst corner as the table show
 
 Each block's shortest bench was also run once at three crossings of the ranges (`make crossings` on commit e099963), and every row held. The closest figure was the fast-mode phase margin, 57.3 degrees at ss with low passives (design notes, 4).
 
-## 12 Open items
+## 13 Open items
 
 Nothing of the specification is open. Run A ends SIGNOFF PASS on both configurations, every row is met, and all four planted faults are caught. The points below were not run or not compared, and are stated so that they are not read as covered.
 
@@ -237,3 +270,4 @@ Nothing of the specification is open. Run A ends SIGNOFF PASS on both configurat
 | Model at other corners | The model is fitted and compared at tt only, as row model_settle asks. `make model CORNER=ss TEMP=85` fits it at another corner. |
 | Sequencer layout | The flow's router DRC and antenna check are clean. KLayout's and Magic's rule decks and the flow's `make lvs` were not run on the sequencer's GDS. |
 | Noise | The .noise figures leave out sampled noise and the folding of wideband noise by the clock. |
+| Class-AB currents | Read on the core's schematic in fast mode at tt, ss_cold and ss_hot by single-bench runs (run B). Their stretch rows came after run A and have not been through a full `signoff run`. The extraction names no device, and slow mode and the ff corners were not run. |
