@@ -1,5 +1,5 @@
 * class_ab.sp : second-stage currents through the 0.8 V step, fast mode, core schematic
-.param per=1u fastsel=1
+.param per=1u fastsel=1 lowsel=0
 .include ota_schematic.spice
 .include testbench.spice
 
@@ -10,6 +10,7 @@
 VSUP  vdd        0 {vdd}
 VCLK  clk_drive  0 pulse(0 {vdd} 0 1n 1n {per/2-1n} {per})
 VFAST fast_drive 0 {fastsel*vdd}
+VLOW  low_drive  0 {lowsel*vdd}
 VEN   en_drive   0 pwl(0 0 {0.2*per} 0 {0.2*per+2n} {vdd})
 VIN   in_diff    0 pwl(0 0 {4.75*per} 0 {4.75*per+2n} 0.8 {5.75*per} 0.8
 +                     {5.75*per+2n} -0.8 {6.75*per} -0.8 {6.75*per+2n} 0.8

@@ -8,9 +8,9 @@
 * The extraction of ota_core is flat and has no device names, so benches that
 * read device currents place the core's two stages from their schematics here.
 * Pins and subcircuit name are those of cells/ota.spice.
-.subckt ota vdd vss vip vin outp outn vbn vbp vbpc vbnc vref1 vtri vrz vcm preset bias_en
+.subckt ota vdd vss vip vin outp outn vbn vbp vbpc vbnc vref1 vtri vrz lowb vcm preset bias_en
 X1    vdd vss vip vin o1p o1n vbn vbp vbpc vbnc vc1 tails first_stage
-X2    vdd vss o1p o1n outp outn vtri vrz vc2 bias_en second_stage
+X2    vdd vss o1p o1n outp outn vtri vrz lowb vc2 bias_en second_stage
 XCM1  vdd vss o1p o1n vref1 vbp vc1 preset cmfb1
 XCM2  vdd vss outp outn vcm vbn vbp vc2 preset cmfb2
 VTAIL tails vss 0
