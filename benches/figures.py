@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import (MeasureError, average, clock_edges, column, crossings, device_densities,  # noqa: E402
                      first_settled_level, gain_error_pct, level_fit, level_residuals, noise_shares,
-                     on_time_constants, overshoot_pct, phase_margin, read_columns, read_raw_ascii, release_index,
-                     settling_time, unity_crossing, value_at, window_peak)
+                     on_time_constants, overshoot_pct, phase_droops, phase_margin, read_columns, read_raw_ascii,
+                     release_index, settling_time, unity_crossing, value_at, window_peak)
 
 SETTLE_BAND   = 1e-3     # 0.1 % of the output step
 SAMPLE_MARGIN = 10e-9    # read the output this long before the phase ends
@@ -418,6 +418,31 @@ def switches(folder):
     report("ron_c_ns", worst * 1e9)
 
 
+# Bootstrapped gates, each with the phase that lifts it; S2 and S3 each drive
+# one gate for both sides
+GATES = (("s1p", "phi1"), ("s1n", "phi1"), ("s2", "phi1e"), ("s3", "phi2"),
+         ("s4p", "phi2e"), ("s4n", "phi2e"), ("rp", "reset"), ("rn", "reset"))
+LIFT_SETTLE = 50e-9      # read a lifted gate this long after its phase rises
+
+
+def gate_droops(folder):
+    """Worst fall of each bootstrapped gate against its reference over a phase, in V."""
+    table = read_columns(folder / "switches.txt")
+    times = column(table, "time")
+    worst = 0.0
+    for name, phase in GATES:
+        largest = max(phase_droops(times, column(table, phase), column(table, f"{name}_vg"),
+                                   LIFT_SETTLE, SAMPLE_MARGIN))
+        report(f"{name}_droop_v", largest)
+        worst = max(worst, largest)
+    report("gate_droop_v", worst)
+
+
+def switches_low(folder):
+    switches(folder)
+    gate_droops(folder)
+
+
 # ------------------------------------------------------------------------------
 # Class-AB action of the second stage
 # ------------------------------------------------------------------------------
@@ -496,6 +521,7 @@ def class_ab(folder):
 
 COMMANDS = {
     "switches": switches,
+    "switches_low": switches_low,
     "op": operating_point,
     "ac": open_loop,
     "cm": common_mode,

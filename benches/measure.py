@@ -347,6 +347,29 @@ def on_time_constants(times, phase, conductance, capacitance):
     return constants
 
 
+def phase_droops(times, phase, level, settle, margin):
+    """Fall of a level over each interval in which the phase is high.
+
+    The level is read settle after the phase rises and margin before it falls,
+    so a bootstrapped gate is read once lifted and just before it opens. An
+    interval must start and end inside the run.
+    """
+    if len(phase) != len(times) or len(level) != len(times):
+        raise MeasureError("the phase and the level need one value at each time")
+    rises, falls = edges(times, phase, "the phase")
+    droops = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if not later:
+            break
+        if later[0] - margin <= rise + settle:
+            raise MeasureError(f"the phase is high for only {later[0] - rise:.3g} s at {rise:.4g} s")
+        droops.append(value_at(times, level, rise + settle) - value_at(times, level, later[0] - margin))
+    if not droops:
+        raise MeasureError("the phase is never high for a whole interval")
+    return droops
+
+
 # ------------------------------------------------------------------------------
 # Noise contributors
 # ------------------------------------------------------------------------------

@@ -227,6 +227,58 @@ def test_on_time_constant_with_a_dead_switch_fails():
         measure.on_time_constants(times, phase, [0.0] * len(times), 1e-12)
 
 
+def decaying_gate(times, phase, rate_by_interval):
+    """1.8 V lifted at each rise of the phase, falling at a steady rate while the phase is high."""
+    level, lifted, interval, found = 0.0, None, -1, []
+    for time, high in zip(times, phase):
+        if high > 0.9 and lifted is None:
+            interval += 1
+            lifted = time
+        elif high <= 0.9:
+            lifted = None
+        level = 1.8 - rate_by_interval[interval] * (time - lifted) if lifted is not None else 0.0
+        found.append(level)
+    return found
+
+
+def test_phase_droop_known_answer():
+    # 0.1 V/us over each 0.5 us high interval, read 50 ns in and 10 ns before the end
+    times = ramp_times(4e-6, 40001)
+    phase = square(times, 1e-6, False)
+    level = decaying_gate(times, phase, [0.1e6] * 5)
+    droops = measure.phase_droops(times, phase, level, 50e-9, 10e-9)
+    assert len(droops) == 4
+    assert all(droop == pytest.approx(0.044, abs=1e-4) for droop in droops)
+
+
+def test_phase_droop_reads_the_high_interval():
+    # Read over the low interval (a swapped edge) the level would not fall at all
+    times = ramp_times(4e-6, 40001)
+    phase = square(times, 1e-6, True)
+    level = decaying_gate(times, phase, [0.2e6] * 5)
+    assert max(measure.phase_droops(times, phase, level, 50e-9, 10e-9)) == pytest.approx(0.088, abs=1e-4)
+
+
+@pytest.mark.parametrize("rates", [(0.1e6, 0.4e6), (0.4e6, 0.1e6)])
+def test_phase_droop_worst_in_both_orders(rates):
+    times = ramp_times(2e-6, 20001)
+    phase = square(times, 1e-6, False)
+    droops = measure.phase_droops(times, phase, decaying_gate(times, phase, rates), 50e-9, 10e-9)
+    assert max(droops) == pytest.approx(0.176, abs=1e-4)
+    assert min(droops) == pytest.approx(0.044, abs=1e-4)
+
+
+def test_phase_droop_that_cannot_run_fails():
+    times = ramp_times(1e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_droops(times, [0.0] * len(times), [1.8] * len(times), 50e-9, 10e-9)
+    phase = square(times, 1e-6, False)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_droops(times, phase, [1.8] * (len(times) - 1), 50e-9, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_droops(times, phase, [1.8] * len(times), 300e-9, 300e-9)
+
+
 def test_on_time_constant_with_short_columns_fails():
     times = ramp_times(2e-6, 2001)
     phase = square(times, 1e-6, False)
