@@ -8,7 +8,7 @@ current_design wake_sequencer
 # Clock
 # ------------------------------------------------------------------------------
 
-create_clock -name clk -period 1000 [get_ports {inputs[3]}]
+create_clock -name clk -period 1000 [get_ports {inputs[4]}]
 set_clock_uncertainty -setup 0.25 [get_clocks clk]
 set_clock_uncertainty -hold  0.10 [get_clocks clk]
 
@@ -26,11 +26,11 @@ set_timing_derate -late  1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
 set_load 0.02 [all_outputs]
 
-# en, fast and bias_ok have no relation to clk, and the sequencer synchronises
-# them itself. Their paths, resets included, are bounded to 50 ns instead of
-# being timed against an edge, and have no hold or removal check, because an
-# input that misses one edge is taken at the next.
-set asynchronous [get_ports {inputs[2] inputs[1] inputs[0]}]
+# en, fast, low and bias_ok have no relation to clk, and the sequencer
+# synchronises them itself. Their paths, resets included, are bounded to 50 ns
+# instead of being timed against an edge, and have no hold or removal check,
+# because an input that misses one edge is taken at the next.
+set asynchronous [get_ports {inputs[3] inputs[2] inputs[1] inputs[0]}]
 set_max_delay 50 -ignore_clock_latency -from $asynchronous
 set_false_path -hold -from $asynchronous
 
