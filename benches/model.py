@@ -177,6 +177,14 @@ def main():
         params[f"start_{mode}_us"] = starts[mode] * 1e6
         report(f"start_{mode}_us", starts[mode] * 1e6)
 
+    # Stand-in until the low mode has its own block runs: the slow-mode fit
+    params["a0_low"] = params["a0_slow"]
+    params["tau_low_ns"] = params["tau_slow_ns"]
+    params["slew_low_v_per_us"] = params["slew_slow_v_per_us"]
+    params["t0_low_ns"] = params["t0_slow_ns"]
+    params["start_low_us"] = params["start_slow_us"]
+    params["hold_low"] = params["hold_slow"]
+
     # Model against transistors, each in its own run
     model_run = folder / "settle_model"
     model_run.mkdir(parents=True, exist_ok=True)

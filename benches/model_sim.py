@@ -21,18 +21,26 @@ TB    = ROOT / "tb"
 PARAMETERS = {
     "a0_fast":            False,
     "a0_slow":            False,
+    "a0_low":             False,
     "tau_fast_ns":        False,
     "tau_slow_ns":        False,
+    "tau_low_ns":         False,
     "slew_fast_v_per_us": False,
     "slew_slow_v_per_us": False,
+    "slew_low_v_per_us":  False,
     "t0_fast_ns":         False,
     "t0_slow_ns":         False,
+    "t0_low_ns":          False,
     "start_fast_us":      False,
     "start_slow_us":      False,
+    "start_low_us":       False,
     "hold_fast":          True,
     "hold_slow":          True,
+    "hold_low":           True,
     "beta":               False,
 }
+
+MODES = ("fast", "slow", "low")
 
 SETTLE_STEP_NS = 0.1       # fine enough for a 0.1 % band
 LOOP_STEP_NS   = 100.0
@@ -102,13 +110,13 @@ def simulate(top, arguments, folder):
 
 
 def run_settle(params, mode, folder):
-    """Runs the settling testbench in fast or slow mode and returns the path of settle.txt."""
-    if mode not in ("fast", "slow"):
-        raise ModelRunError(f"mode {mode!r} is neither fast nor slow")
+    """Runs the settling testbench in fast, slow or low mode and returns the path of settle.txt."""
+    if mode not in MODES:
+        raise ModelRunError(f"mode {mode!r} is not one of {', '.join(MODES)}")
     top = "model_settle_tb"
     path = Path(folder) / "settle.txt"
     path.unlink(missing_ok=True)
-    extra = {"FAST": int(mode == "fast"), "STEP_NS": SETTLE_STEP_NS}
+    extra = {"FAST": int(mode == "fast"), "LOW": int(mode == "low"), "STEP_NS": SETTLE_STEP_NS}
     simulate(top, overrides(params, top, extra), folder)
 
     if not path.is_file():

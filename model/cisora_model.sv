@@ -8,18 +8,24 @@ module cisora_model #(
   // Per mode
   parameter real A0_FAST            = 2.6e5,   // V/V
   parameter real A0_SLOW            = 2.6e5,
+  parameter real A0_LOW             = 2.6e5,
   parameter real TAU_FAST_NS        = 12.0,
   parameter real TAU_SLOW_NS        = 40.0,
+  parameter real TAU_LOW_NS         = 160.0,
   parameter real SLEW_FAST_V_PER_US = 15.0,
   parameter real SLEW_SLOW_V_PER_US = 4.0,
+  parameter real SLEW_LOW_V_PER_US  = 1.0,
   parameter real T0_FAST_NS         = 5.0,
   parameter real T0_SLOW_NS         = 5.0,
+  parameter real T0_LOW_NS          = 5.0,
   parameter real START_FAST_US      = 0.4,
   parameter real START_SLOW_US      = 0.4,
+  parameter real START_LOW_US       = 0.4,
   parameter int  HOLD_FAST          = 1,
   parameter int  HOLD_SLOW          = 1,
+  parameter int  HOLD_LOW           = 1,
 
-  // Both modes
+  // Every mode
   parameter real BETA               = 0.62,
   parameter real GAIN               = 0.5,     // Cs / Ci
   parameter real STEP_NS            = 0.1
@@ -27,6 +33,7 @@ module cisora_model #(
   input  logic clk,
   input  logic en,
   input  logic fast,
+  input  logic low,
   input  real  in_diff,
   output real  out_diff,
   output logic ready
@@ -41,7 +48,7 @@ module cisora_model #(
   real  start_ns;
   logic bias_ok, awake;
 
-  assign start_ns = 1000.0 * (fast ? START_FAST_US : START_SLOW_US);
+  assign start_ns = 1000.0 * (low ? START_LOW_US : (fast ? START_FAST_US : START_SLOW_US));
   assign #(start_ns, 0) bias_ok = en;
   assign awake = en & bias_ok;
 
@@ -55,25 +62,32 @@ module cisora_model #(
   // settling stimulus does.
   logic synced          = 1'b0;
   logic mode_held       = 1'b0;
+  logic mode_low_held   = 1'b0;
   logic released        = 1'b0;
   logic restart_request = 1'b0;
   logic restart_taken   = 1'b0;
   int   count           = 0;
 
-  logic mode, change, restart_pending;
+  logic pick_fast, pick_low, mode, mode_low, change, restart_pending;
   int   hold;
 
-  assign mode            = (en & synced) ? mode_held : fast;
-  assign change          = synced & (fast ^ mode_held);
+  // low selects the low mode whatever fast is
+  assign pick_fast       = fast & ~low;
+  assign pick_low        = low;
+  assign mode            = (en & synced) ? mode_held : pick_fast;
+  assign mode_low        = (en & synced) ? mode_low_held : pick_low;
+  assign change          = synced & ((pick_fast ^ mode_held) | (pick_low ^ mode_low_held));
   assign restart_pending = restart_request ^ restart_taken;
-  assign hold            = mode ? HOLD_FAST : HOLD_SLOW;
+  assign hold            = mode_low ? HOLD_LOW : (mode ? HOLD_FAST : HOLD_SLOW);
   assign ready           = awake & released;
 
   always @(negedge clk or negedge en)
     synced <= en;
 
-  always @(negedge clk)
-    mode_held <= fast;
+  always @(negedge clk) begin
+    mode_held     <= pick_fast;
+    mode_low_held <= pick_low;
+  end
 
   // Release on the falling edge that starts a phi2
   always @(negedge clk or negedge awake)
@@ -104,6 +118,12 @@ module cisora_model #(
 
   function automatic real size_of(input real value);
     return (value < 0.0) ? -value : value;
+  endfunction
+
+  // Value for the mode that the sequencer drives
+  function automatic real per_mode(input real fast_value, input real slow_value,
+                                   input real low_value);
+    return mode_low ? low_value : (mode ? fast_value : slow_value);
   endfunction
 
   // Output moved after elapsed_ns of a phi2 whose full move is target: a slew
@@ -140,20 +160,20 @@ module cisora_model #(
   // Ready is read t0 after the falling edge, so the check must not share a
   // time step with the sequencer's release on that edge.
   initial
-    if (T0_FAST_NS <= 0.0 || T0_SLOW_NS <= 0.0)
+    if (T0_FAST_NS <= 0.0 || T0_SLOW_NS <= 0.0 || T0_LOW_NS <= 0.0)
       $fatal(1, "cisora_model: t0 must be positive");
 
   always @(negedge clk) begin : phi2
     sampled = in_diff;
-    t0_ns   = mode ? T0_FAST_NS : T0_SLOW_NS;
+    t0_ns   = per_mode(T0_FAST_NS, T0_SLOW_NS, T0_LOW_NS);
     #(t0_ns);
 
     if (!ready) begin
       level = 0.0;
     end else if (!clk) begin
-      a0            = mode ? A0_FAST : A0_SLOW;
-      tau_ns        = mode ? TAU_FAST_NS : TAU_SLOW_NS;
-      slew_v_per_ns = 1e-3 * (mode ? SLEW_FAST_V_PER_US : SLEW_SLOW_V_PER_US);
+      a0            = per_mode(A0_FAST, A0_SLOW, A0_LOW);
+      tau_ns        = per_mode(TAU_FAST_NS, TAU_SLOW_NS, TAU_LOW_NS);
+      slew_v_per_ns = 1e-3 * per_mode(SLEW_FAST_V_PER_US, SLEW_SLOW_V_PER_US, SLEW_LOW_V_PER_US);
 
       start_level = level;
       target      = GAIN * sampled * (1.0 - 1.0 / (1.0 + BETA * a0));

@@ -9,16 +9,22 @@
 module model_loop_tb #(
   parameter real A0_FAST            = 2.6e5,
   parameter real A0_SLOW            = 2.6e5,
+  parameter real A0_LOW             = 2.6e5,
   parameter real TAU_FAST_NS        = 12.0,
   parameter real TAU_SLOW_NS        = 40.0,
+  parameter real TAU_LOW_NS         = 160.0,
   parameter real SLEW_FAST_V_PER_US = 15.0,
   parameter real SLEW_SLOW_V_PER_US = 4.0,
+  parameter real SLEW_LOW_V_PER_US  = 1.0,
   parameter real T0_FAST_NS         = 5.0,
   parameter real T0_SLOW_NS         = 5.0,
+  parameter real T0_LOW_NS          = 5.0,
   parameter real START_FAST_US      = 0.4,
   parameter real START_SLOW_US      = 0.4,
+  parameter real START_LOW_US       = 0.4,
   parameter int  HOLD_FAST          = 1,
   parameter int  HOLD_SLOW          = 1,
+  parameter int  HOLD_LOW           = 1,
   parameter real BETA               = 0.62,
   parameter real STEP_NS            = 1000.0,
 
@@ -39,6 +45,7 @@ module model_loop_tb #(
   logic clk  = 1'b1;
   logic en   = 1'b0;
   logic fast = 1'b1;
+  logic low  = 1'b0;
   real  in_diff = 0.0;
   real  out_diff;
   logic ready;
@@ -46,22 +53,29 @@ module model_loop_tb #(
   cisora_model #(
     .A0_FAST            (A0_FAST),
     .A0_SLOW            (A0_SLOW),
+    .A0_LOW             (A0_LOW),
     .TAU_FAST_NS        (TAU_FAST_NS),
     .TAU_SLOW_NS        (TAU_SLOW_NS),
+    .TAU_LOW_NS         (TAU_LOW_NS),
     .SLEW_FAST_V_PER_US (SLEW_FAST_V_PER_US),
     .SLEW_SLOW_V_PER_US (SLEW_SLOW_V_PER_US),
+    .SLEW_LOW_V_PER_US  (SLEW_LOW_V_PER_US),
     .T0_FAST_NS         (T0_FAST_NS),
     .T0_SLOW_NS         (T0_SLOW_NS),
+    .T0_LOW_NS          (T0_LOW_NS),
     .START_FAST_US      (START_FAST_US),
     .START_SLOW_US      (START_SLOW_US),
+    .START_LOW_US       (START_LOW_US),
     .HOLD_FAST          (HOLD_FAST),
     .HOLD_SLOW          (HOLD_SLOW),
+    .HOLD_LOW           (HOLD_LOW),
     .BETA               (BETA),
     .STEP_NS            (STEP_NS)
   ) model (
     .clk      (clk),
     .en       (en),
     .fast     (fast),
+    .low      (low),
     .in_diff  (in_diff),
     .out_diff (out_diff),
     .ready    (ready)

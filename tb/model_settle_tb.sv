@@ -8,24 +8,31 @@
 // columns of their wrdata file, so the settling figure reads either.
 module model_settle_tb #(
   parameter int  FAST               = 1,
+  parameter int  LOW                = 0,       // 1 selects the low mode whatever FAST is
 
   parameter real A0_FAST            = 2.6e5,
   parameter real A0_SLOW            = 2.6e5,
+  parameter real A0_LOW             = 2.6e5,
   parameter real TAU_FAST_NS        = 12.0,
   parameter real TAU_SLOW_NS        = 40.0,
+  parameter real TAU_LOW_NS         = 160.0,
   parameter real SLEW_FAST_V_PER_US = 15.0,
   parameter real SLEW_SLOW_V_PER_US = 4.0,
+  parameter real SLEW_LOW_V_PER_US  = 1.0,
   parameter real T0_FAST_NS         = 5.0,
   parameter real T0_SLOW_NS         = 5.0,
+  parameter real T0_LOW_NS          = 5.0,
   parameter real START_FAST_US      = 0.4,
   parameter real START_SLOW_US      = 0.4,
+  parameter real START_LOW_US       = 0.4,
   parameter int  HOLD_FAST          = 1,
   parameter int  HOLD_SLOW          = 1,
+  parameter int  HOLD_LOW           = 1,
   parameter real BETA               = 0.62,
   parameter real STEP_NS            = 0.1
 );
 
-  localparam real PERIOD_NS = FAST ? 1000.0 : 4000.0;
+  localparam real PERIOD_NS = LOW ? 16000.0 : (FAST ? 1000.0 : 4000.0);
   localparam real EDGE_NS   = 1.0;
   localparam real INPUT_NS  = 2.0;
   localparam real STOP      = 8.1;     // periods
@@ -38,6 +45,7 @@ module model_settle_tb #(
   logic clk   = 1'b0;
   logic en    = 1'b0;
   logic fast  = FAST != 0;
+  logic low   = LOW != 0;
   real  in_diff = 0.0;
   real  out_diff;
   logic ready;
@@ -45,22 +53,29 @@ module model_settle_tb #(
   cisora_model #(
     .A0_FAST            (A0_FAST),
     .A0_SLOW            (A0_SLOW),
+    .A0_LOW             (A0_LOW),
     .TAU_FAST_NS        (TAU_FAST_NS),
     .TAU_SLOW_NS        (TAU_SLOW_NS),
+    .TAU_LOW_NS         (TAU_LOW_NS),
     .SLEW_FAST_V_PER_US (SLEW_FAST_V_PER_US),
     .SLEW_SLOW_V_PER_US (SLEW_SLOW_V_PER_US),
+    .SLEW_LOW_V_PER_US  (SLEW_LOW_V_PER_US),
     .T0_FAST_NS         (T0_FAST_NS),
     .T0_SLOW_NS         (T0_SLOW_NS),
+    .T0_LOW_NS          (T0_LOW_NS),
     .START_FAST_US      (START_FAST_US),
     .START_SLOW_US      (START_SLOW_US),
+    .START_LOW_US       (START_LOW_US),
     .HOLD_FAST          (HOLD_FAST),
     .HOLD_SLOW          (HOLD_SLOW),
+    .HOLD_LOW           (HOLD_LOW),
     .BETA               (BETA),
     .STEP_NS            (STEP_NS)
   ) model (
     .clk      (clk),
     .en       (en),
     .fast     (fast),
+    .low      (low),
     .in_diff  (in_diff),
     .out_diff (out_diff),
     .ready    (ready)
@@ -152,7 +167,8 @@ module model_settle_tb #(
     write_row();
     #(EDGE_NS);
     $fclose(file);
-    $display("model_settle_tb: %0s mode, %0d rows in settle.txt", FAST ? "fast" : "slow", rows);
+    $display("model_settle_tb: %0s mode, %0d rows in settle.txt",
+             LOW ? "low" : (FAST ? "fast" : "slow"), rows);
     $finish;
   end
 

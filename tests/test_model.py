@@ -19,12 +19,12 @@ import spectrum  # noqa: E402
 from measure import MeasureError, column, crossings, read_columns, value_at  # noqa: E402
 
 TYPICAL = {
-    "a0_fast": 2.6e5, "a0_slow": 2.6e5,
-    "tau_fast_ns": 12.0, "tau_slow_ns": 40.0,
-    "slew_fast_v_per_us": 15.0, "slew_slow_v_per_us": 4.0,
-    "t0_fast_ns": 5.0, "t0_slow_ns": 5.0,
-    "start_fast_us": 0.4, "start_slow_us": 0.4,
-    "hold_fast": 1, "hold_slow": 1,
+    "a0_fast": 2.6e5, "a0_slow": 2.6e5, "a0_low": 2.6e5,
+    "tau_fast_ns": 12.0, "tau_slow_ns": 40.0, "tau_low_ns": 160.0,
+    "slew_fast_v_per_us": 15.0, "slew_slow_v_per_us": 4.0, "slew_low_v_per_us": 1.0,
+    "t0_fast_ns": 5.0, "t0_slow_ns": 5.0, "t0_low_ns": 5.0,
+    "start_fast_us": 0.4, "start_slow_us": 0.4, "start_low_us": 0.4,
+    "hold_fast": 1, "hold_slow": 1, "hold_low": 1,
     "beta": 0.62,
 }
 
@@ -33,7 +33,7 @@ IDEAL = dict(TYPICAL, a0_fast=1e15, tau_fast_ns=0.001, slew_fast_v_per_us=1e7)
 
 ROOT   = Path(__file__).resolve().parent.parent
 STEP   = 0.4      # V, output move of the 0.8 V input
-PERIOD = {"fast": 1e-6, "slow": 4e-6}
+PERIOD = {"fast": 1e-6, "slow": 4e-6, "low": 16e-6}
 
 
 # Every test here runs Icarus, and a missing tool must fail, never skip
@@ -89,9 +89,11 @@ def settle_figures(folder, capsys):
 @pytest.mark.parametrize("mode, values", [
     ("fast", {}),
     ("slow", {}),
+    ("low", {}),
     ("fast", {"slew": 1e4}),                       # no slewing
     ("fast", {"slew": 2.0}),                       # mostly slewing
     ("fast", {"tau_ns": 24.0, "t0_ns": 9.0}),
+    ("low", {"tau_ns": 80.0, "slew": 0.5, "t0_ns": 12.0}),
 ])
 def test_settling_time(tmp_path, capsys, mode, values):
     params = with_mode(mode, **values)
@@ -138,6 +140,9 @@ def test_level_at_the_end_of_phi2_is_exact(tmp_path, step_ns):
     ("fast", {"start_us": 0.9}, 2.5),              # bias at 1.1 us, after the rising edge at 1.0 us
     ("fast", {"hold": 2}, 2.5),
     ("slow", {}, 6.0),                             # synchronised at 2.0 us, counted at 4.0 us
+    ("low", {}, 24.0),                             # synchronised at 8.0 us, counted at 16.0 us
+    ("low", {"start_us": 13.0}, 40.0),             # bias at 16.2 us, after the rising edge at 16.0 us
+    ("low", {"hold": 2}, 40.0),
 ])
 def test_ready_rises_at_the_falling_edge(tmp_path, mode, values, release_us):
     table = read_columns(model_sim.run_settle(with_mode(mode, **values), mode, tmp_path))
@@ -150,20 +155,22 @@ def test_ready_rises_at_the_falling_edge(tmp_path, mode, values, release_us):
     assert max(abs(value) for when, value in zip(times, column(table, "out_diff")) if when < rises[0]) == 0.0
 
 
-# The case testbench changes fast both ways while ready, drops en in phi2 and
-# gives en a pulse shorter than the start-up
-@pytest.mark.parametrize("holds", [(1, 1), (2, 1), (1, 3)])
+# The case testbench changes among the three modes by one pin and by both,
+# toggles fast in the low mode, drops en in phi2 and gives en a pulse shorter
+# than the start-up
+@pytest.mark.parametrize("holds", [(1, 1, 1), (2, 1, 1), (1, 3, 1), (1, 1, 2)])
 def test_ready_follows_the_rtl_sequencer(tmp_path, holds):
     top = "model_ready_tb"
     image = tmp_path / f"{top}.vvp"
     subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image),
                     "-P", f"{top}.HOLD_FAST={holds[0]}", "-P", f"{top}.HOLD_SLOW={holds[1]}",
+                    "-P", f"{top}.HOLD_LOW={holds[2]}",
                     str(ROOT / "model" / "cisora_model.sv"), str(ROOT / "rtl" / "wake_sequencer.sv"),
                     str(ROOT / "tests" / "cases" / f"{top}.sv")], check=True)
     ran = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, capture_output=True, text=True, check=True)
     printed = dict(line.split(" = ") for line in ran.stdout.splitlines() if " = " in line)
     assert printed.get("mismatches") == "0", ran.stdout
-    assert printed.get("ready_rises") == "4", ran.stdout
+    assert printed.get("ready_rises") == "14", ran.stdout
 
 
 # ------------------------------------------------------------------------------
@@ -186,14 +193,16 @@ def test_loop_with_a_slew_limited_model_loses_sqnr(tmp_path):
 # Failures
 # ------------------------------------------------------------------------------
 
-def test_missing_parameter(tmp_path):
+@pytest.mark.parametrize("name", ["beta", "start_low_us"])
+def test_missing_parameter(tmp_path, name):
     params = dict(TYPICAL)
-    del params["beta"]
+    del params[name]
     with pytest.raises(model_sim.ModelRunError):
         model_sim.run_settle(params, "fast", tmp_path)
 
 
-@pytest.mark.parametrize("name, value", [("tau_fast_ns", 0.0), ("hold_fast", 1.5), ("a0_slow", float("nan"))])
+@pytest.mark.parametrize("name, value", [("tau_fast_ns", 0.0), ("hold_fast", 1.5), ("a0_slow", float("nan")),
+                                         ("slew_low_v_per_us", -1.0), ("hold_low", 0)])
 def test_bad_parameter(tmp_path, name, value):
     with pytest.raises(model_sim.ModelRunError):
         model_sim.run_settle(dict(TYPICAL, **{name: value}), "fast", tmp_path)

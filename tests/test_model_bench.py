@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_model_bench.py   deck assembly and block fits of the model bench
+# test_model_bench.py   deck assembly, block fits and parameters of the model bench
 # ==============================================================================
 
 import math
@@ -129,3 +129,49 @@ def test_settle_error_of_a_factor_of_two():
     assert model.settle_error_pct(165e-9, 82.5e-9) == pytest.approx(100)
     with pytest.raises(MeasureError):
         model.settle_error_pct(0.0, 82.5e-9)
+
+
+# ------------------------------------------------------------------------------
+# Parameters handed to the model
+# ------------------------------------------------------------------------------
+
+class Handed(Exception):
+    pass
+
+
+def test_main_hands_the_model_every_parameter(tmp_path, monkeypatch):
+    # Fits that differ between the modes, so a swapped mode shows
+    fitted = {
+        "fast": {"a0": 1e5, "ugb": 3e8, "pm": 65.0, "tau": 9e-9, "slew": 20e6},
+        "slow": {"a0": 2e5, "ugb": 8e7, "pm": 70.0, "tau": 25e-9, "slew": 5e6},
+    }
+
+    def mode_of(run):
+        return run.name.split("_")[-1]
+
+    handed = {}
+
+    def run_settle(params, mode, folder):
+        handed.update(params, mode=mode)
+        raise Handed
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(model, "simulate", lambda name, deck, folder, params=None: folder / name)
+    monkeypatch.setattr(model, "fit_open_loop", lambda run: {key: fitted[mode_of(run)][key] for key in ("a0", "ugb", "pm")})
+    monkeypatch.setattr(model, "fit_step", lambda run: {key: fitted[mode_of(run)][key] for key in ("tau", "slew")})
+    monkeypatch.setattr(model, "fit_phase", lambda run: 6.5e-9)
+    monkeypatch.setattr(model, "fit_startup", lambda run: {"fast": 0.4e-6, "slow": 0.7e-6})
+    monkeypatch.setattr(model.model_sim, "run_settle", run_settle)
+    with pytest.raises(Handed):
+        model.main()
+
+    assert handed.pop("mode") == "fast"
+    assert set(handed) == set(model.model_sim.PARAMETERS)
+    assert handed["a0_fast"] == 1e5 and handed["tau_fast_ns"] == pytest.approx(9.0)
+    assert handed["start_fast_us"] == pytest.approx(0.4)
+
+    # The low mode takes the slow-mode fit until it has block runs of its own
+    for name in ("a0_{}", "tau_{}_ns", "slew_{}_v_per_us", "t0_{}_ns", "start_{}_us", "hold_{}"):
+        assert handed[name.format("low")] == handed[name.format("slow")]
+    assert handed["a0_low"] == 2e5 and handed["tau_low_ns"] == pytest.approx(25.0)
+    assert handed["slew_low_v_per_us"] == pytest.approx(5.0) and handed["start_low_us"] == pytest.approx(0.7)
