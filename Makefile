@@ -39,17 +39,18 @@ $(VENV)/bin/pytest:
 # Single benches while designing
 # ------------------------------------------------------------------------------
 
-sim: build
+# The benches simulate the drawn core's extraction, so each one draws it first
+sim: build layout
 	signoff sim $(CONFIG) settle_$(MODE) --corner $(CORNER_NAME) $(AT)
 
-ac: build
+ac: build layout
 	signoff sim $(CONFIG) ac_$(MODE) --corner $(CORNER_NAME) $(AT)
 
-wake: build
+wake: build layout
 	signoff sim $(CONFIG) wake_$(MODE) --corner $(CORNER_NAME) $(AT)
 
 # Model fit from this corner's block runs, against the transistors
-model: build $(VENV)/bin/pytest
+model: build layout $(VENV)/bin/pytest
 	signoff sim $(CONFIG) model --corner $(CORNER_NAME) $(AT)
 
 # ------------------------------------------------------------------------------
@@ -90,15 +91,21 @@ picture: layout
 # Datasheet curves, outside CI
 # ------------------------------------------------------------------------------
 
-# PLOT_RUNS is a full run's spec folder or a folder of single bench runs.
-# PLOT_FLAGS=--skip-spectrum leaves out the loop's spectrum until the model runs.
-PLOT_RUNS  ?= build/signoff/cisora/spec
-PLOT_FLAGS ?=
+# Without PLOT_RUNS the benches behind the curves are first run at tt into
+# build/plots. PLOT_RUNS names a full run's spec folder or a folder of bench
+# runs instead, PLOT_FLAGS=--skip-spectrum leaves out the loop's spectrum and
+# PLOT_FLAGS="--only CURVE" draws one curve.
+PLOT_BENCHES := settle_fast settle_slow settle_low ac_fast ac_slow noise_fast noise_slow wake_fast class_ab model
+PLOT_RUNS    ?=
+PLOT_FLAGS   ?=
 
 # matplotlib is installed here only, so CI's venv does without it
-plots: $(VENV)/bin/pytest
+plots: build layout $(VENV)/bin/pytest
+ifeq ($(PLOT_RUNS),)
+	signoff sim $(CONFIG) $(PLOT_BENCHES) --corner tt --samples 0 --out build/plots
+endif
 	$(VENV)/bin/pip install --quiet matplotlib
-	$(VENV)/bin/python doc/plots.py $(PLOT_RUNS) $(PLOT_FLAGS)
+	$(VENV)/bin/python doc/plots.py $(or $(PLOT_RUNS),build/plots/spec) $(PLOT_FLAGS)
 
 # ------------------------------------------------------------------------------
 # Block benches at the crossings of the ranges, outside CI

@@ -20,8 +20,11 @@ import spectrum  # noqa: E402
 BENCHES = Path(__file__).resolve().parent
 ROOT    = BENCHES.parent
 BETA    = 0.62       # Ci / (Ci + Cs + input capacitance)
-HOLD    = {"fast": 1, "slow": 1}
-PERIOD  = {"fast": 1e-6, "slow": 4e-6}
+HOLD    = {"fast": 1, "slow": 1, "low": 1}
+PERIOD  = {"fast": 1e-6, "slow": 4e-6, "low": 16e-6}
+SELECT  = {"fast": (1, 0), "slow": (0, 0), "low": (0, 1)}     # fastsel, lowsel
+SWING   = 1.2        # V differential, the output range held by the swing rows
+LEVELS  = (-6, -5, -4, -3, -2, -1)   # dBFS, tones of the loop's input-level sweep
 
 
 def report(name, value):
@@ -131,11 +134,29 @@ def fit_phase(run):
 
 
 def fit_startup(run):
-    """Start-up of the en step in each mode: case 1 is fast, case 5 slow."""
+    """Start-up of the en step in each mode: case 1 is fast, case 5 slow and case 9 low."""
     found = dict(figures.start_times(read_columns(run / "startup.txt")))
-    if "case1" not in found or "case5" not in found:
+    cases = {"fast": "case1", "slow": "case5", "low": "case9"}
+    if any(case not in found for case in cases.values()):
         raise MeasureError("the start-up run holds no en step case in one of the modes")
-    return {"fast": found["case1"], "slow": found["case5"]}
+    return {mode: found[case] for mode, case in cases.items()}
+
+
+def swing_level(peaks, limit=SWING):
+    """The highest tone level (dBFS) of a sweep whose first-integrator peak stays within limit.
+
+    Every lower level must stay within it too, so a level above a failing one never counts.
+    """
+    if not peaks:
+        raise MeasureError("the level sweep holds no run")
+    best = None
+    for level, peak in sorted(peaks.items()):
+        if peak > limit:
+            break
+        best = level
+    if best is None:
+        raise MeasureError(f"the first integrator passes {limit} V at every level of the sweep")
+    return best
 
 
 def settle_error_pct(model, circuit):
@@ -153,10 +174,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     params = {"beta": BETA}
 
-    for mode, select in (("fast", 1), ("slow", 0)):
+    for mode in ("fast", "slow", "low"):
+        fastsel, lowsel = SELECT[mode]
         loop = fit_open_loop(simulate(f"ac_{mode}", f"ac_{mode}.sp", folder))
         step = fit_step(simulate(f"step_{mode}", "model_step.sp", folder,
-                                 {"fastsel": select, "per": PERIOD[mode]}))
+                                 {"fastsel": fastsel, "lowsel": lowsel, "per": PERIOD[mode]}))
         params[f"a0_{mode}"] = loop["a0"]
         params[f"tau_{mode}_ns"] = step["tau"] * 1e9
         params[f"slew_{mode}_v_per_us"] = step["slew"] * 1e-6
@@ -170,30 +192,24 @@ def main():
 
     delay = fit_phase(simulate("phase", "model_phase.sp", folder))
     report("t0_ns", delay * 1e9)
-    for mode in ("fast", "slow"):
-        params[f"t0_{mode}_ns"] = delay * 1e9
     starts = fit_startup(simulate("startup", "startup.sp", folder))
-    for mode in ("fast", "slow"):
+    for mode in ("fast", "slow", "low"):
+        params[f"t0_{mode}_ns"] = delay * 1e9
         params[f"start_{mode}_us"] = starts[mode] * 1e6
         report(f"start_{mode}_us", starts[mode] * 1e6)
 
-    # Stand-in until the low mode has its own block runs: the slow-mode fit
-    params["a0_low"] = params["a0_slow"]
-    params["tau_low_ns"] = params["tau_slow_ns"]
-    params["slew_low_v_per_us"] = params["slew_slow_v_per_us"]
-    params["t0_low_ns"] = params["t0_slow_ns"]
-    params["start_low_us"] = params["start_slow_us"]
-    params["hold_low"] = params["hold_slow"]
-
-    # Model against transistors, each in its own run
-    model_run = folder / "settle_model"
-    model_run.mkdir(parents=True, exist_ok=True)
-    model_sim.run_settle(params, "fast", model_run)
-    model_settle = max(figures.settle_times(model_run))
-    circuit_settle = max(figures.settle_times(simulate("settle_fast", "settle_fast.sp", folder)))
-    report("model_settle_ns", model_settle * 1e9)
-    report("transistor_settle_ns", circuit_settle * 1e9)
-    report("settle_error_pct", settle_error_pct(model_settle, circuit_settle))
+    # Model against transistors, each in its own run. Fast mode is the row;
+    # slow and low are printed beside it.
+    for mode in ("fast", "slow", "low"):
+        model_run = folder / f"settle_model_{mode}"
+        model_run.mkdir(parents=True, exist_ok=True)
+        model_sim.run_settle(params, mode, model_run)
+        model_settle = max(figures.settle_times(model_run))
+        circuit_settle = max(figures.settle_times(simulate(f"settle_{mode}", f"settle_{mode}.sp", folder)))
+        suffix = "" if mode == "fast" else f"_{mode}"
+        report(f"model_settle{suffix}_ns", model_settle * 1e9)
+        report(f"transistor_settle{suffix}_ns", circuit_settle * 1e9)
+        report(f"settle_error{suffix}_pct", settle_error_pct(model_settle, circuit_settle))
 
     # One-bit second-order loop with the model as its first integrator
     loop_run = folder / "loop"
@@ -204,6 +220,17 @@ def main():
     report("tone_dbfs", spectrum.tone_dbfs(decisions))
     report("sqnr_db", spectrum.sqnr_db(decisions))
     report("sqnr_ideal_db", spectrum.sqnr_db(spectrum.ideal_loop()))
+    report("y1_peak_v", model_sim.first_peak(loop_run))
+
+    # Input level that keeps the first integrator inside the swing rows' range
+    peaks = {}
+    for level in LEVELS:
+        sweep_run = folder / f"loop_{-level}dbfs"
+        sweep_run.mkdir(parents=True, exist_ok=True)
+        model_sim.run_loop(params, sweep_run, spectrum.FULL_SCALE * 10 ** (level / 20))
+        peaks[level] = model_sim.first_peak(sweep_run)
+        print(f"y1 peak at {level} dBFS: {peaks[level]:.4f} V")
+    report("swing_input_dbfs", swing_level(peaks))
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -127,16 +128,18 @@ def run_settle(params, mode, folder):
     return path
 
 
-def run_loop(params, folder):
-    """Runs the one-bit loop and returns the path of its decisions file."""
+def run_loop(params, folder, amplitude=spectrum.AMPLITUDE):
+    """Runs the one-bit loop with a tone of amplitude (V differential) and returns the path of its decisions."""
     top = "model_loop_tb"
     path = Path(folder) / "decisions.txt"
     path.unlink(missing_ok=True)
+    if not 0 < amplitude < spectrum.FULL_SCALE:
+        raise ModelRunError(f"a tone of {amplitude} V does not fit the loop's full scale")
     extra = {
         "STEP_NS":    LOOP_STEP_NS,
         "SAMPLES":    spectrum.SAMPLES,
         "TONE_BIN":   spectrum.TONE_BIN,
-        "AMPLITUDE":  spectrum.AMPLITUDE,
+        "AMPLITUDE":  f"{amplitude:.17g}",
         "FULL_SCALE": spectrum.FULL_SCALE,
     }
     simulate(top, overrides(params, top, extra), folder)
@@ -147,3 +150,17 @@ def run_loop(params, folder):
     if count != spectrum.SAMPLES:
         raise ModelRunError(f"{path} holds {count} decisions, not {spectrum.SAMPLES}")
     return path
+
+
+def first_peak(folder):
+    """The first integrator's largest output of a loop run, in V, from its log."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise ModelRunError(f"{log} is missing")
+    found = re.findall(r"^y1_peak_v = (\S+)$", log.read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise ModelRunError(f"{log} prints y1_peak_v {len(found)} times, not once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise ModelRunError(f"{log} prints y1_peak_v as {found[0]!r}") from None

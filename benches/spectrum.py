@@ -136,9 +136,9 @@ def tone_dbfs(samples, tone_bin=TONE_BIN, full_scale=1.0):
 # Ideal loop
 # ------------------------------------------------------------------------------
 
-def ideal_loop(count=SAMPLES, tone_bin=TONE_BIN, amplitude=AMPLITUDE, full_scale=FULL_SCALE):
-    """Decisions of the same loop with two ideal delaying integrators."""
-    first, second = 0.0, 0.0
+def ideal_run(count=SAMPLES, tone_bin=TONE_BIN, amplitude=AMPLITUDE, full_scale=FULL_SCALE):
+    """Decisions of the same loop with two ideal delaying integrators, and the first one's peak."""
+    first, second, peak = 0.0, 0.0, 0.0
     decisions = np.empty(count)
     for index in range(count):
         decision = 1.0 if second >= 0 else -1.0
@@ -146,7 +146,12 @@ def ideal_loop(count=SAMPLES, tone_bin=TONE_BIN, amplitude=AMPLITUDE, full_scale
         given = amplitude * math.sin(2 * math.pi * tone_bin * index / count)
         dac = decision * full_scale
         first, second = first + 0.5 * (given - dac), second + 0.5 * (first - dac)
-    return decisions
+        peak = max(peak, abs(first))
+    return decisions, peak
+
+
+def ideal_loop(count=SAMPLES, tone_bin=TONE_BIN, amplitude=AMPLITUDE, full_scale=FULL_SCALE):
+    return ideal_run(count, tone_bin, amplitude, full_scale)[0]
 
 
 # ------------------------------------------------------------------------------

@@ -20,7 +20,8 @@ WAKE_FALL     = "bound_a"            # en falls with this marker in wake_fast
 WAKE_RISE     = "event_b"            # and rises with this one, just after a falling clock edge
 CLASS_AB_SIDE = "p"
 CLASS_AB_SPAN = (-10e-9, 120e-9)     # shown about each step's falling clock edge
-CURVES        = ("settle_fast", "settle_slow", "open_loop", "wake_fast", "noise", "spectrum", "class_ab")
+CURVES        = ("settle_fast", "settle_slow", "settle_low", "open_loop", "wake_fast", "noise", "spectrum",
+                 "class_ab")
 WIDTH, HEIGHT, DPI = 6.0, 3.5, 100
 
 
@@ -375,11 +376,12 @@ def main(argv):
 
     # Every input is read and measured before anything is drawn, so a bad file leaves no plot behind
     drawings, responses, densities = [], [], []
-    for mode in ("fast", "slow"):
+    for mode in ("fast", "slow", "low"):
         if f"settle_{mode}" in chosen:
             table, label = bench_table(runs, f"settle_{mode}", corner, "settle.txt")
             drawings.append((draw_settling, table, slowest(step_cycles(table)), label, mode,
                              out / f"settle_{mode}.png"))
+    for mode in ("fast", "slow"):
         if "open_loop" in chosen:
             table, label = bench_table(runs, f"ac_{mode}", corner, "ac.txt")
             responses.append((mode, table, label, open_loop_figures(table)))

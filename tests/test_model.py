@@ -182,6 +182,30 @@ def test_loop_with_an_ideal_model_matches_the_ideal_loop(tmp_path):
     assert np.array_equal(decisions, spectrum.ideal_loop())
 
 
+@pytest.mark.parametrize("amplitude", [spectrum.AMPLITUDE, 0.8 * 10 ** (-3 / 20)])
+def test_first_integrator_peak_matches_the_ideal_loop(tmp_path, amplitude):
+    model_sim.run_loop(IDEAL, tmp_path, amplitude)
+    _, peak = spectrum.ideal_run(amplitude=amplitude)
+    assert model_sim.first_peak(tmp_path) == pytest.approx(peak, abs=1e-5)
+
+
+def test_first_integrator_peak_grows_with_the_tone():
+    assert spectrum.ideal_run(amplitude=0.57)[1] > spectrum.ideal_run(amplitude=0.4)[1] + 0.05
+
+
+@pytest.mark.parametrize("log", [None, "sqnr = 1\n", "y1_peak_v = 1.0e\n", "y1_peak_v = 1.0\ny1_peak_v = 1.1\n"])
+def test_first_peak_that_cannot_be_read_fails(tmp_path, log):
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    with pytest.raises(model_sim.ModelRunError):
+        model_sim.first_peak(tmp_path)
+
+
+def test_loop_tone_past_full_scale_fails(tmp_path):
+    with pytest.raises(model_sim.ModelRunError):
+        model_sim.run_loop(IDEAL, tmp_path, spectrum.FULL_SCALE)
+
+
 def test_loop_with_a_slew_limited_model_loses_sqnr(tmp_path):
     # At 1 V/us a phase moves the output by about 0.5 V at most, so large steps are cut
     slow = dict(TYPICAL, slew_fast_v_per_us=1.0)

@@ -144,6 +144,7 @@ def test_main_hands_the_model_every_parameter(tmp_path, monkeypatch):
     fitted = {
         "fast": {"a0": 1e5, "ugb": 3e8, "pm": 65.0, "tau": 9e-9, "slew": 20e6},
         "slow": {"a0": 2e5, "ugb": 8e7, "pm": 70.0, "tau": 25e-9, "slew": 5e6},
+        "low":  {"a0": 4e4, "ugb": 2e7, "pm": 72.0, "tau": 90e-9, "slew": 1.2e6},
     }
 
     def mode_of(run):
@@ -160,18 +161,52 @@ def test_main_hands_the_model_every_parameter(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "fit_open_loop", lambda run: {key: fitted[mode_of(run)][key] for key in ("a0", "ugb", "pm")})
     monkeypatch.setattr(model, "fit_step", lambda run: {key: fitted[mode_of(run)][key] for key in ("tau", "slew")})
     monkeypatch.setattr(model, "fit_phase", lambda run: 6.5e-9)
-    monkeypatch.setattr(model, "fit_startup", lambda run: {"fast": 0.4e-6, "slow": 0.7e-6})
+    monkeypatch.setattr(model, "fit_startup", lambda run: {"fast": 0.4e-6, "slow": 0.7e-6, "low": 1.1e-6})
     monkeypatch.setattr(model.model_sim, "run_settle", run_settle)
     with pytest.raises(Handed):
         model.main()
 
     assert handed.pop("mode") == "fast"
     assert set(handed) == set(model.model_sim.PARAMETERS)
-    assert handed["a0_fast"] == 1e5 and handed["tau_fast_ns"] == pytest.approx(9.0)
+    for mode, suffix in (("fast", "fast"), ("slow", "slow"), ("low", "low")):
+        assert handed[f"a0_{suffix}"] == fitted[mode]["a0"]
+        assert handed[f"tau_{suffix}_ns"] == pytest.approx(fitted[mode]["tau"] * 1e9)
+        assert handed[f"slew_{suffix}_v_per_us"] == pytest.approx(fitted[mode]["slew"] * 1e-6)
+        assert handed[f"t0_{suffix}_ns"] == pytest.approx(6.5)
     assert handed["start_fast_us"] == pytest.approx(0.4)
+    assert handed["start_slow_us"] == pytest.approx(0.7)
+    assert handed["start_low_us"] == pytest.approx(1.1)
 
-    # The low mode takes the slow-mode fit until it has block runs of its own
-    for name in ("a0_{}", "tau_{}_ns", "slew_{}_v_per_us", "t0_{}_ns", "start_{}_us", "hold_{}"):
-        assert handed[name.format("low")] == handed[name.format("slow")]
-    assert handed["a0_low"] == 2e5 and handed["tau_low_ns"] == pytest.approx(25.0)
-    assert handed["slew_low_v_per_us"] == pytest.approx(5.0) and handed["start_low_us"] == pytest.approx(0.7)
+
+def test_fit_startup_takes_each_modes_en_step(tmp_path):
+    # Case 1 starts with a 0.1 us time constant, case 5 with 0.2 us and case 9 with 0.4 us
+    grid = times(10e-6, 4001)
+    names, columns = ["time"], [grid]
+    for case, tau in (("case1", 0.1e-6), ("case5", 0.2e-6), ("case9", 0.4e-6)):
+        names += [f"{case}_event", f"{case}_probe_n"]
+        columns += [[1.0 if time > 1e-6 else 0.0 for time in grid],
+                    [1e-5 * (1 - math.exp(-max(time - 1e-6, 0) / tau)) for time in grid]]
+    write_table(tmp_path / "startup.txt", names, list(zip(*columns)))
+    found = model.fit_startup(tmp_path)
+    for mode, tau in (("fast", 0.1e-6), ("slow", 0.2e-6), ("low", 0.4e-6)):
+        assert found[mode] == pytest.approx(tau * math.log(20), rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Input level of the loop
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("peaks, level", [
+    ({-6: 1.08, -5: 1.15, -4: 1.22, -3: 1.31}, -5),
+    ({-3: 1.31, -4: 1.22, -5: 1.15, -6: 1.08}, -5),
+    ({-6: 0.9, -5: 1.3, -4: 1.1}, -6),
+])
+def test_swing_level(peaks, level):
+    assert model.swing_level(peaks) == level
+
+
+def test_swing_level_that_cannot_be_read_fails():
+    with pytest.raises(MeasureError):
+        model.swing_level({})
+    with pytest.raises(MeasureError):
+        model.swing_level({-6: 1.3, -5: 1.4})
