@@ -20,12 +20,14 @@ XMR3  unit3       vbn      vss         vss  sky130_fd_pr__nfet_01v8 w=10  l=2   
 XMU1  vbn         slow     unit1       vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 2 mV drop at 2.5 uA
 XMU2  vbn         slow     unit2       vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMU3  vbn         slow     unit3       vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XMR4  unit4       vbn      vss         vss  sky130_fd_pr__nfet_01v8 w=40  l=2    ad=11.6  as=11.6  pd=80.58  ps=80.58  $ four units of XMR0
-XMR5  unit5       vbn      vss         vss  sky130_fd_pr__nfet_01v8 w=40  l=2    ad=11.6  as=11.6  pd=80.58  ps=80.58  $ four units of XMR0
-XMR6  unit6       vbn      vss         vss  sky130_fd_pr__nfet_01v8 w=40  l=2    ad=11.6  as=11.6  pd=80.58  ps=80.58  $ four units of XMR0
-XMU4  vbn         low      unit4       vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ 2.5 uA, as XMU1
-XMU5  vbn         low      unit5       vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
-XMU6  vbn         low      unit6       vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+* The low-mode units are switched at their gates, which are grounded outside
+* low mode. Their 240 um2 of gate on vbn would otherwise slow every start-up.
+XMR4  vbn         low_gate vss         vss  sky130_fd_pr__nfet_01v8 w=40  l=2    ad=11.6  as=11.6  pd=80.58  ps=80.58  $ four units of XMR0
+XMR5  vbn         low_gate vss         vss  sky130_fd_pr__nfet_01v8 w=40  l=2    ad=11.6  as=11.6  pd=80.58  ps=80.58  $ four units of XMR0
+XMR6  vbn         low_gate vss         vss  sky130_fd_pr__nfet_01v8 w=40  l=2    ad=11.6  as=11.6  pd=80.58  ps=80.58  $ four units of XMR0
+XMU4  vbn         low      low_gate    vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58   ps=4.58   $ carries no DC current
+XMU5  low_gate    low_off  vss         vss  sky130_fd_pr__nfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58   $ grounds the unit gates outside low mode
 
 * ------------------------------------------------------------------------------
 * Mirror legs
@@ -135,11 +137,13 @@ XSLN2 slow        okb      vss         vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.35
 XLIP  lowb        mode_low vdd         vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
 XLIN  lowb        mode_low vss         vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.15  as=0.15  pd=1.58   ps=1.58
 
-* low = mode_low and ok
+* low = mode_low and ok, low_off = not low
 XLWP1 low_mid     lowb     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
 XLWP2 low         okb      low_mid     vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58
 XLWN1 low         lowb     vss         vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.15  as=0.15  pd=1.58   ps=1.58
 XLWN2 low         okb      vss         vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.15  as=0.15  pd=1.58   ps=1.58
+XLFP  low_off     low      vdd         vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
+XLFN  low_off     low      vss         vss  sky130_fd_pr__nfet_01v8 w=0.5 l=0.35 ad=0.15  as=0.15  pd=1.58   ps=1.58
 
 * boost = bias_en and not ok
 XBOP1 boost_mid   enb      vdd         vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.35 ad=0.58  as=0.58  pd=4.58   ps=4.58

@@ -92,6 +92,16 @@ XMRA and XMRB were widened from 12 um to 16 um, and the replica XDRZ with them, 
 | 1       | 16 um, 1.78 um | 56.5 deg, ff_hot   | 61.8 deg, ff_cold  | Dropped, because the narrow replica lost less width than the 1 um one, so Rz rose in fast mode |
 | 2       | 16 um, 1.5 um  | 61.5 deg, ff_hot   | 63.4 deg, ff_hot   | Kept |
 
+### 1.11 Low-mode phase margin of 15 degrees at ff_hot
+
+The first run of ac_low (signoff sim at every corner, extracted core, with the bias generator's low mode as in commit 597aeeb but without the PMOS described below) read pm_low 14.7 degrees at ff_hot against 55, with a unity-gain frequency of 5.1 MHz. The other corners read 65.1 degrees (ff_cold) to 77.3 degrees (ss_hot). At a sixteenth of the fast current the pull-up works in weak inversion with a small VSG, so o1 sits at 1.347 V, only 0.63 V under vdd at ff_hot. The nulling resistor XMRA is an NMOS whose source is o1 and whose threshold, with 1.35 V of body bias, is 0.79 V there. The replica asked for vrz above vdd, the servo stopped at the rail (an operating point of the same bench read XDRZ at 52 nA against about 110 nA), and XMRA stayed in weak inversion at several times its target resistance. The left-half-plane zero then fell far below the crossing and the gain bump pushed the crossing into the output pole.
+
+Widening XMRA was not enough to mend it. In weak inversion each doubling of its width buys about 28 mV of gate drive, and about five times the width would be needed, which would also take the fast-mode Rz into weak inversion. The fix is a PMOS beside each XMRA (XMQA and XMQB, 2 um by 2 um) whose gate is lowb, the bias generator's inverse of mode_low, so it is fully on in low mode only. It conducts best where o1 sits high (fast process, hot) and is off where o1 sits low (ss_cold), which is where XMRA still reaches its target. The core's layout script draws both devices in the output stage's PMOS row, with nullp taken to them on a trunk of its own. After the fix the same runs on the extracted core read pm_low 64.9 degrees (ff_cold) to 77.1 degrees (ss_hot) and 71.0 degrees at ff_hot, while pm_fast moved from 67.5 to 67.9 degrees at tt and from 61.5 to 61.2 degrees at ff_hot, and pm_slow by 0.3 degrees at most.
+
+### 1.12 Low-mode power over its stretch limit
+
+With every bias leg at a sixteenth, power_low read 0.1004 mW at tt (signoff sim of the circuit of commit 597aeeb with the first low-mode decks) against the stretch limit of 0.1 mW. The 10 uA reference gives 18 uW of it and the pull-ups about 63 uW. The vcm string was the one load that did not scale, with 1.44 uA in every mode. Low mode now switches in a string of its own, five 1 MOhm units drawing 0.36 uA, and switches the main string out, so the tap ratio is the same in every mode. power_low then read 0.0986 mW, power_slow 0.3255 mW (0.3256 mW before) and powerdown 0.118 uA at ff_hot.
+
 ## 2 Benches and simulation
 
 ### 2.1 Loop break by inductor gave a false operating point
@@ -177,6 +187,10 @@ wake_align at ss_hot was voided with "the scale time does not rise". Two time po
 
 When the amplifier instance moved out of the shared open-loop bench into each deck, the offset deck was left without one. It then simulated no amplifier and printed about 1e-13 mV, which the offset row took as a figure because it has no limit. The offset deck now places the amplifier as the ac and noise decks do. With that deck, 30 mismatch samples at tt gave a sigma of 0.744 mV on the resized schematic (signoff sim), against 1.31 mV before the resize.
 
+### 2.18 Step cap of the low-mode decks
+
+The whole-circuit decks of the low mode cap their time step at 20 ns, in proportion to the 2 ns of the fast decks, because a low-mode deck simulates 16 times as long. settle_low and power_low were run once at tt with a 5 ns cap and once with 20 ns (signoff sim, extracted core, before the low-mode vcm string of 1.12). The settling figures moved from 789.12 ns and 1503.5 ns to 788.06 ns and 1500.97 ns (0.17 % at most) and power from 0.10038 mW to 0.10037 mW, against the 0.5 % allowed, while the run time fell from 138 s to 64 s. wake_low and switches_low use the same cap.
+
 ## 3 Layout
 
 ### 3.1 o1p shorted to o1n
@@ -206,6 +220,10 @@ met4 over the whole MIM stack added 94 fF from outp to nullp, in parallel with C
 ### 3.7 Input-pair dummies on the folding nodes
 
 Each row of the cross-coupled input pair began with one finger, so its end diffusions were drains and the dummies beside them were tied to foldp and foldn. Two dummies of 8 um by 1.5 um put about 0.2 pF of gate capacitance on each folding node, whose pole sits low in slow mode. The rows are now made of finger pairs that share a drain, so both ends are tail and the dummies load the common source. pm_slow at ff_hot on the extracted core moved from 47.5 degrees to 49.3 degrees (signoff sim), and the rest of the loss was mended in the second stage (1.10).
+
+### 3.8 met1 enclosure of the end contacts of a 2 um device
+
+The first drawing of XMQA and XMQB failed KLayout's m1.5 (8 errors) and Magic's met1.5 (32 errors) at their sources and drains. A strap's met1 is 0.26 um wide, so it encloses a 0.17 um mcon by only 0.045 um across and must enclose it by 0.06 um at both ends. On a 2 um finger the column of contacts left 0.03 um beyond the end cuts, where every wider device had happened to leave more. A strap's met1 now reaches 0.06 um past its end cuts wherever the diffusion and li stop short of that, and DRC and LVS of the core pass.
 
 ## 4 Crossings
 
