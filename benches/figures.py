@@ -385,6 +385,108 @@ def ready_before_bias(table, case):
     return early
 
 
+# ------------------------------------------------------------------------------
+# Output swing
+# ------------------------------------------------------------------------------
+
+SWING_LEVEL = 1.2        # V differential that the output must reach each way
+NEAR_ZERO   = 1.25       # a reference step's levels lie within this many of its steps of zero
+
+
+def swing(folder):
+    check_log(folder)
+    table = read_columns(folder / "swing.txt")
+    steps = swing_steps(table)
+    top, bottom = level_range(steps)
+    error, start, end = max(swing_errors(steps), key=lambda found: found[0])
+    report("swing_error_pct", error)
+    report("worst_start_v", start)
+    report("worst_end_v", end)
+    report("level_top_v", top)
+    report("level_bottom_v", bottom)
+
+    first, last = rest_times(table)
+    vcm, supply, out_cm = common_modes(table, first)
+    report("vcm_v", vcm)
+    report("vcm_ratio", vcm / supply)
+    report("out_cm_offset_mv", (out_cm - vcm) * 1e3)
+    report("vcm_drift_mv", (common_modes(table, last)[0] - vcm) * 1e3)
+
+
+def swing_steps(table):
+    """[(input, start level, end level)] of every phi2 that carries an input."""
+    times, out = column(table, "time"), column(table, "out_diff")
+    windows = measured_windows(table, first_measured(table))
+    found = []
+    for (_, stop), (given, step) in zip(windows, cycle_steps(table, windows)):
+        if abs(given) < 1e-3:
+            continue
+        end = value_at(times, out, stop - SAMPLE_MARGIN)
+        found.append((given, end - step, end))
+    if not found:
+        raise MeasureError("no phi2 carries an input")
+    return found
+
+
+def level_range(steps):
+    """(highest, lowest) output level read, which must pass SWING_LEVEL each way."""
+    levels = [level for _, start, end in steps for level in (start, end)]
+    top, bottom = max(levels), min(levels)
+    if top < SWING_LEVEL or bottom > -SWING_LEVEL:
+        raise MeasureError(f"the output reaches only {top:.4f} V and {bottom:.4f} V, "
+                           f"not plus and minus {SWING_LEVEL} V")
+    return top, bottom
+
+
+def input_key(given):
+    return round(given, 4)
+
+
+def swing_errors(steps):
+    """[(error, start, end)] of every step, the error in % of the near-zero step of the same input."""
+    near = {}
+    for given, start, end in steps:
+        step = end - start
+        if max(abs(start), abs(end)) <= NEAR_ZERO * abs(step):
+            near.setdefault(input_key(given), []).append(step)
+    references = {}
+    for key, found in near.items():
+        reference = sum(found) / len(found)
+        if reference * key <= 0:
+            raise MeasureError(f"the step about zero of a {key:g} V input is {reference * 1e3:.3f} mV")
+        references[key] = reference
+
+    errors = []
+    for given, start, end in steps:
+        reference = references.get(input_key(given))
+        if reference is None:
+            raise MeasureError(f"no step of a {given:g} V input lies about zero output")
+        errors.append((100 * abs(end - start - reference) / abs(reference), start, end))
+    return errors
+
+
+def rest_times(table):
+    """Read times of the last phi2 before the first step and of the last phi2, which ends the walk at zero."""
+    first = first_measured(table) * 1e-6
+    stops = [stop for _, stop in phases(table)]
+    before = [stop for stop in stops if stop <= first]
+    if not before:
+        raise MeasureError("no phi2 ends before the first step")
+    found = (before[-1] - SAMPLE_MARGIN, stops[-1] - SAMPLE_MARGIN)
+    for when in found:
+        require_ready(table, when, when)
+    return found
+
+
+def common_modes(table, when):
+    """(vcm, vdd, output common mode) at one time."""
+    times = column(table, "time")
+    vcm, supply, out_cm = (value_at(times, column(table, name), when) for name in ("vcm", "vdd", "out_cm"))
+    if supply <= 0:
+        raise MeasureError(f"vdd is {supply:.3g} V at {when * 1e6:.3f} us")
+    return vcm, supply, out_cm
+
+
 SWITCHES = (                    # (switch, phase that closes it, capacitor it drives)
     ("s1p", "phi1", 2e-12), ("s1n", "phi1", 2e-12),
     ("s2p", "phi1e", 2e-12), ("s2n", "phi1e", 2e-12),
@@ -411,6 +513,7 @@ def switches(folder):
 
 COMMANDS = {
     "switches": switches,
+    "swing": swing,
     "op": operating_point,
     "ac": open_loop,
     "cm": common_mode,
