@@ -32,17 +32,17 @@ The blocks and the signals between them are shown below. Every block is a hand-w
 
 The top cell `cisora` has these pins.
 
-| Pin        | Direction | Level                    | Function                                              |
-|------------|-----------|--------------------------|-------------------------------------------------------|
-| vdd, vss   | supply    | 1.62 V to 1.98 V         | Single supply                                         |
-| iref       | input     | 10 uA into the pin       | Reference current, opened in power-down               |
-| clk        | input     | CMOS, 50 % duty          | 1 MHz fast, 250 kHz slow; high samples, low integrates |
-| en         | input     | CMOS, asynchronous       | High enables, low powers down                         |
-| fast       | input     | CMOS                     | High selects fast mode; a change restarts the wake-up |
-| inp, inn   | input     | common mode vcm +-0.1 V  | Sampled inputs                                        |
-| outp, outn | output    | common mode vcm          | Integrator outputs                                    |
-| vcm        | output    | about 0.6 vdd            | Common-mode reference for the driving stage           |
-| ready      | output    | CMOS                     | High once the next sample is valid                    |
+| Pin        | Direction | Level                                                           | Function                                              |
+|------------|-----------|-----------------------------------------------------------------|-------------------------------------------------------|
+| vdd, vss   | supply    | 1.62 V to 1.98 V                                                | Single supply                                         |
+| iref       | input     | 10 uA into the pin                                              | Reference current, opened in power-down               |
+| clk        | input     | CMOS, 50 % duty                                                 | 1 MHz fast, 250 kHz slow; high samples, low integrates |
+| en         | input     | CMOS, asynchronous                                              | High enables, low powers down                         |
+| fast       | input     | CMOS                                                            | High selects fast mode; a change restarts the wake-up |
+| inp, inn   | input     | common mode vcm +-0.1 V                                         | Sampled inputs                                        |
+| outp, outn | output    | common mode 31 to 41 mV below vcm (datasheet, 2)                | Integrator outputs                                    |
+| vcm        | output    | 0.566 vdd at ss_cold and tt, 0.568 vdd at ff_hot (datasheet, 2) | Common-mode reference for the driving stage           |
+| ready      | output    | CMOS                                                            | High once the next sample is valid                    |
 
 ## 2 Results
 

@@ -22,17 +22,19 @@ The main features are listed below.
 
 The top cell `cisora` has the pins below.
 
-| Pin        | Direction | Level                   | Function                                                |
-|------------|-----------|-------------------------|---------------------------------------------------------|
-| vdd, vss   | supply    | 1.62 V to 1.98 V        | Single supply                                           |
-| iref       | input     | 10 uA into the pin      | Reference current, opened in power-down                 |
-| clk        | input     | CMOS, 50 % duty         | 1 MHz in fast mode, 250 kHz in slow mode. High samples, low integrates |
-| en         | input     | CMOS, asynchronous      | High enables, low powers down                           |
-| fast       | input     | CMOS                    | High selects fast mode. A change restarts the wake-up   |
-| inp, inn   | input     | common mode vcm +-0.1 V | Sampled inputs                                          |
-| outp, outn | output    | common mode vcm         | Integrator outputs                                      |
-| vcm        | output    | 0.6 vdd                 | Common-mode reference for the driving stage, no DC load |
-| ready      | output    | CMOS                    | High once the next sample is valid                      |
+| Pin        | Direction | Level                                            | Function                                                |
+|------------|-----------|--------------------------------------------------|---------------------------------------------------------|
+| vdd, vss   | supply    | 1.62 V to 1.98 V                                 | Single supply                                           |
+| iref       | input     | 10 uA into the pin                               | Reference current, opened in power-down                 |
+| clk        | input     | CMOS, 50 % duty                                  | 1 MHz in fast mode, 250 kHz in slow mode. High samples, low integrates |
+| en         | input     | CMOS, asynchronous                               | High enables, low powers down                           |
+| fast       | input     | CMOS                                             | High selects fast mode. A change restarts the wake-up   |
+| inp, inn   | input     | common mode vcm +-0.1 V                          | Sampled inputs                                          |
+| outp, outn | output    | common mode 31 to 41 mV below vcm                | Integrator outputs                                      |
+| vcm        | output    | 0.566 vdd at ss_cold and tt, 0.568 vdd at ff_hot | Common-mode reference for the driving stage, no DC load |
+| ready      | output    | CMOS                                             | High once the next sample is valid                      |
+
+The levels of vcm and of the outputs' common mode were read at rest in fast mode, with the output difference at zero, by `signoff sim signoff/cisora.toml swing_fast` at each corner on commit c44f614 with the extracted core (5.1). The output common mode lies 41 mV below vcm at ss_cold, 36 mV at tt and 31 mV at ff_hot. The vcm string taps the supply at 0.6 vdd. The level measured with the network switching is lower, and the cause of the difference was not examined.
 
 ## 3 Block diagram
 
@@ -118,6 +120,24 @@ The integrator is measured with a 0.8 V differential input step, which gives a 0
 ![Settling, slow mode](settle_slow.png)
 
 Run A reads 82.5 ns in fast mode and 220.1 ns in slow mode at tt. Slow mode runs the amplifier at a quarter of the fast mode's current. Its worst corner is ff_hot (358.2 ns), where vrz sits at the rail and Rz stays above its target (design notes, 1.10).
+
+### 5.1 Output range
+
+The one-bit loop takes the first integrator's output beyond the 0.4 V steps above, so each integration step is also measured out to plus and minus 1.2 V differential. The testbench swing_fast integrates inputs of plus and minus 0.81 V, so the output steps by 0.405 V. It first steps between 0 V and 0.405 V four times, then walks up to 1.215 V, down to -1.215 V and back to 0 V. The steps with one end at zero output are the small-signal steps, and every step is compared with the mean small-signal step of its own input, read 10 ns before the end of the phase as in section 5. The figure is the largest difference in percent of that step, and row swing_fast holds it to at most 0.1 % at every corner. A run whose output does not reach 1.2 V in each direction gives no figure.
+
+When ready rises, vcm lies 1.3 % (ff_hot) to 12.6 % (ss_cold) below its rest level, which it approaches with a time constant of 4 to 8 us. It is within 1 mV of that level about 16 us after en at ff_hot and 36 us after en at ss_cold, so the walk starts about 55 us after en. vcm and the outputs' common mode are read at the end of the last phase before the walk, and vcm moves by less than 0.1 mV over the walk.
+
+The table gives the figures of `signoff sim signoff/cisora.toml swing_fast --corner NAME` at each corner on commit c44f614 (fast mode, extracted core).
+
+| Corner  | Largest step error | Worst step          | vcm     | vcm / vdd | Output common mode less vcm |
+|---------|--------------------|---------------------|---------|-----------|-----------------------------|
+| tt      | 0.00086 %          | 0.810 to 1.215 V    | 1.020 V | 0.566     | -36.2 mV                    |
+| ss_cold | 0.0020 %           | -0.810 to -1.215 V  | 0.917 V | 0.566     | -40.5 mV                    |
+| ss_hot  | 0.0043 %           | -0.810 to -1.215 V  | 0.912 V | 0.563     | -38.1 mV                    |
+| ff_cold | 0.0013 %           | -0.810 to -0.405 V  | 1.129 V | 0.570     | -33.4 mV                    |
+| ff_hot  | 0.0011 %           | -0.810 to -1.215 V  | 1.125 V | 0.568     | -30.9 mV                    |
+
+Every step out to plus and minus 1.215 V lies within 0.0043 % (0.017 mV) of the small-signal step, so the differential output range held within 0.1 % of the small-signal step in fast mode is at least plus and minus 1.2 V at every corner. Levels beyond 1.215 V were not run. At ss_cold the top of the range puts outp at about 1.48 V, 0.14 V below the supply. The low-power mode's range (row swing_low) was not measured and will follow with that mode.
 
 ## 6 Open-loop gain and phase
 
