@@ -245,6 +245,23 @@ The table gives the worst figure of each row at each crossing.
 | settle_fast (settle_fast)    | at most 200 ns   | 73.5 ns                         | 90.4 ns                          | 82.9 ns          |
 
 
+### 4.1 Low-power mode at the crossings
+
+The low mode's shortest benches (op_low, ac_low, cm_low and settle_low) were added to benches/crossings.toml and the whole configuration was run once more, outside CI, with `signoff run benches/crossings.toml -j 5` (the command of `make crossings`) on commit c42d7a1, core extracted, other blocks schematic. It ended SIGNOFF PASS in 5.0 minutes, and every row held. The closest low-mode figures are the phase margin at ss with low passives, 58.9 degrees against 55, and the headroom there, 52.6 mV against 50 mV, where the pull-up's small VSG in weak inversion leaves o1 high and the first stage's NMOS cascodes little room. The fast-mode rows of the same run read within 0.5 of their earlier figures (pm_fast 57.7 degrees at ss with low passives, settle_fast 89.8 ns at worst), and start-up read 0.50 us at worst, the low mode's en step.
+
+The table gives the worst low-mode figure of each row at each crossing.
+
+| Row (bench)                  | Limit            | ss, 1.62 V, -40 C, passives low | ff, 1.98 V, -40 C, passives high | ff, 1.62 V, 85 C |
+|------------------------------|------------------|---------------------------------|----------------------------------|------------------|
+| headroom_low (op_low)        | at least 50 mV   | 52.6 mV                         | 58.1 mV                          | 67.0 mV          |
+| mirror_share_low (op_low)    | at most 20 %     | 13.9 %                          | 16.6 %                           | 16.1 %           |
+| gain_low (ac_low)            | at least 80 dB   | 89.0 dB                         | 90.4 dB                          | 90.0 dB          |
+| pm_low (ac_low)              | at least 55 deg  | 58.9 deg                        | 70.6 deg                         | 73.1 deg         |
+| cm1_pm_low (cm_low)          | at least 45 deg  | 79.0 deg                        | 97.3 deg                         | 90.3 deg         |
+| cm2_pm_low (cm_low)          | at least 45 deg  | 89.6 deg                        | 100.5 deg                        | 103.0 deg        |
+| cm_step_low (cm_low)         | at most 25 %     | 11.5 %                          | 9.3 %                            | 10.1 %           |
+| settle_low (settle_low)      | at most 3200 ns  | 1269 ns                         | 1555 ns                          | 1481 ns          |
+
 ## 5 Sequencer flow
 
 The sequencer went through the stock ORFS flow on sky130hd with the slow and fast Liberty corners, a 5 % derate and a hold margin of 0.1 ns. The first complete run, on the set-up as committed, met all four rows (setup 47.924 ns, hold 0.158 ns, no routing DRC violation and no antenna violation), so the floorplan, density and repair settings were not changed. The entry below is what was met on the way.
