@@ -247,7 +247,7 @@ The table gives the worst figure of each row at each crossing.
 
 ### 4.1 Low-power mode at the crossings
 
-The low mode's shortest benches (op_low, ac_low, cm_low and settle_low) were added to benches/crossings.toml and the whole configuration was run once more, outside CI, with `signoff run benches/crossings.toml -j 5` (the command of `make crossings`) on commit c42d7a1, core extracted, other blocks schematic. It ended SIGNOFF PASS in 5.0 minutes, and every row held. The closest low-mode figures are the phase margin at ss with low passives, 58.9 degrees against 55, and the headroom there, 52.6 mV against 50 mV, where the pull-up's small VSG in weak inversion leaves o1 high and the first stage's NMOS cascodes little room. The fast-mode rows of the same run read within 0.5 of their earlier figures (pm_fast 57.7 degrees at ss with low passives, settle_fast 89.8 ns at worst), and start-up read 0.50 us at worst, the low mode's en step.
+The low mode's shortest benches (op_low, ac_low, cm_low and settle_low) were added to benches/crossings.toml and the whole configuration was run once more, outside CI, with `signoff run benches/crossings.toml -j 5` (the command of `make crossings`) on commit c42d7a1, core extracted, other blocks schematic. It ended SIGNOFF PASS in 5.0 minutes, and every row held. The closest low-mode figures are the phase margin at ss with low passives, 58.9 degrees against 55, and the headroom there, 52.6 mV against 50 mV, where the pull-up's small VSG in weak inversion leaves o1 high and the first stage's NMOS cascodes little room. The fast-mode rows of the same run moved little (pm_fast 57.7 degrees at ss with low passives against 57.3 before, settle_fast 89.8 ns at worst against 90.4 ns), and start-up read 0.50 us at worst, in the en step of slow and low mode.
 
 The table gives the worst low-mode figure of each row at each crossing.
 
