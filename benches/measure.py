@@ -320,30 +320,39 @@ def phase_margin(phase_at_unity, phase_at_dc):
 # Switches
 # ------------------------------------------------------------------------------
 
+def high_intervals(times, phase):
+    """[(rise, fall)] of every interval in which the phase is high, above half of its swing.
+
+    An interval must both start and end inside the run.
+    """
+    rises, falls = edges(times, phase, "the phase")
+    intervals = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if not later:
+            break
+        intervals.append((rise, later[0]))
+    if not intervals:
+        raise MeasureError("the phase is never high for a whole interval")
+    return intervals
+
+
 def on_time_constants(times, phase, conductance, capacitance):
     """capacitance / conductance in the middle of each interval in which the phase is high.
 
-    The phase is taken as high above half of its swing. An interval must both
-    start and end inside the run; a phase that is never high for a whole
-    interval, or a conductance that is not positive there, gives no figure.
+    A conductance that is not positive there gives no figure.
     """
     if len(phase) != len(times) or len(conductance) != len(times):
         raise MeasureError("the phase and the conductance need one value at each time")
     if capacitance <= 0:
         raise MeasureError("the capacitance must be positive")
-    rises, falls = edges(times, phase, "the phase")
     constants = []
-    for rise in rises:
-        later = [fall for fall in falls if fall > rise]
-        if not later:
-            break
-        middle = (rise + later[0]) / 2
+    for rise, fall in high_intervals(times, phase):
+        middle = (rise + fall) / 2
         value = value_at(times, conductance, middle)
         if value <= 0:
             raise MeasureError(f"the conductance is {value:.3g} S at {middle:.4g} s")
         constants.append(capacitance / value)
-    if not constants:
-        raise MeasureError("the phase is never high for a whole interval")
     return constants
 
 
@@ -351,22 +360,15 @@ def phase_droops(times, phase, level, settle, margin):
     """Fall of a level over each interval in which the phase is high.
 
     The level is read settle after the phase rises and margin before it falls,
-    so a bootstrapped gate is read once lifted and just before it opens. An
-    interval must start and end inside the run.
+    so a bootstrapped gate is read once lifted and just before it opens.
     """
     if len(phase) != len(times) or len(level) != len(times):
         raise MeasureError("the phase and the level need one value at each time")
-    rises, falls = edges(times, phase, "the phase")
     droops = []
-    for rise in rises:
-        later = [fall for fall in falls if fall > rise]
-        if not later:
-            break
-        if later[0] - margin <= rise + settle:
-            raise MeasureError(f"the phase is high for only {later[0] - rise:.3g} s at {rise:.4g} s")
-        droops.append(value_at(times, level, rise + settle) - value_at(times, level, later[0] - margin))
-    if not droops:
-        raise MeasureError("the phase is never high for a whole interval")
+    for rise, fall in high_intervals(times, phase):
+        if fall - margin <= rise + settle:
+            raise MeasureError(f"the phase is high for only {fall - rise:.3g} s at {rise:.4g} s")
+        droops.append(value_at(times, level, rise + settle) - value_at(times, level, fall - margin))
     return droops
 
 
