@@ -34,7 +34,7 @@ module wake_sequencer #(
   assign awake = enable & bias_ok;
 
   // ----------------------------------------------------------------------------
-  // Enable synchroniser and mode
+  // Enable synchroniser
   // ----------------------------------------------------------------------------
 
   // Taken on the falling edge so that it has half a cycle to resolve before
@@ -44,29 +44,50 @@ module wake_sequencer #(
     if (!enable) enable_sync <= 1'b0;
     else         enable_sync <= 1'b1;
 
-  // Selected mode from the pins. low overrides fast, so fast is masked here
-  // and a toggle of fast in the low mode never reaches the change detector.
-  logic pick_fast, pick_low;
-  assign pick_fast = fast & ~low;
-  assign pick_low  = low;
+  // ----------------------------------------------------------------------------
+  // Mode synchroniser
+  // ----------------------------------------------------------------------------
 
-  // No reset on the mode. It follows the pins until the synchroniser is set
-  // and is known after the first falling edge whatever it powered up as. The
-  // select is gated by enable as well, so the mode is known as soon as en is
-  // low, even before a clock edge has cleared the synchroniser.
-  logic mode_held, mode_low_held;
-  always_ff @(negedge clock) begin
-    mode_held     <= pick_fast;
-    mode_low_held <= pick_low;
+  // fast and low are each taken by one flop on the rising edge, which leaves
+  // half a cycle to resolve before the falling edge that acts on them. No other
+  // flop reads the pins, so the held mode and the change detector always see
+  // a pin edge the same way. A change while clk is high waits for the next
+  // rising edge and acts one cycle later.
+  logic fast_sync, low_sync;
+  always_ff @(posedge clock) begin
+    fast_sync <= fast;
+    low_sync  <= low;
   end
 
+  // Selected mode. low overrides fast, so a toggle of fast in the low mode
+  // never reaches the change detector.
+  logic pick_fast, pick_low, sync_fast, sync_low;
+  assign pick_fast = fast & ~low;
+  assign pick_low  = low;
+  assign sync_fast = fast_sync & ~low_sync;
+  assign sync_low  = low_sync;
+
+  // No reset on the mode. Both stages are clocked whatever en is, so the held
+  // mode is known from the first falling edge that follows a rising edge.
+  logic mode_held, mode_low_held;
+  always_ff @(negedge clock) begin
+    mode_held     <= sync_fast;
+    mode_low_held <= sync_low;
+  end
+
+  // The outputs follow the pins until en is synchronised, so the bias starts
+  // in the right mode before the first clock edge. The select is gated by
+  // enable as well, so the mode is known as soon as en is low. A pin that
+  // moves while clk is high just before the hand-over reaches the held mode
+  // one cycle late, so the old mode returns for that cycle and the change then
+  // restarts the hold.
   logic selected;
   assign selected = enable & enable_sync;
   assign mode     = selected ? mode_held     : pick_fast;
   assign mode_low = selected ? mode_low_held : pick_low;
 
   logic change;
-  assign change = enable_sync & ((pick_fast ^ mode_held) | (pick_low ^ mode_low_held));
+  assign change = enable_sync & ((sync_fast ^ mode_held) | (sync_low ^ mode_low_held));
 
   // ----------------------------------------------------------------------------
   // Hold counter
@@ -83,10 +104,11 @@ module wake_sequencer #(
   assign restart_pending = restart_toggle ^ restart_seen;
 
   logic [COUNT_BITS-1:0] count, hold;
+  // Taken from the held mode, never from the pins
   always_comb
-    if (mode_low)  hold = COUNT_BITS'(HOLD_LOW);
-    else if (mode) hold = COUNT_BITS'(HOLD_FAST);
-    else           hold = COUNT_BITS'(HOLD_SLOW);
+    if (mode_low_held)  hold = COUNT_BITS'(HOLD_LOW);
+    else if (mode_held) hold = COUNT_BITS'(HOLD_FAST);
+    else                hold = COUNT_BITS'(HOLD_SLOW);
 
   always_ff @(posedge clock or negedge awake)
     if (!awake) begin

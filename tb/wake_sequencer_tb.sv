@@ -32,17 +32,22 @@ module sequencer_monitor (
   int  failures = 0;
   int  unknowns = 0;
 
-  // Edge times and a simple model of the enable synchroniser
+  // Edge times and a simple model of both synchronisers. The pins are taken
+  // on the rising edge and held from the next falling edge.
   real        last_rise    = -1.0;
   real        last_fall    = -1.0;
   logic       synchronised = 1'b0;
-  logic [1:0] asked_at_fall = 2'b00;
+  logic [1:0] asked_at_rise = 2'b00;
+  logic [1:0] held          = 2'b00;
 
-  always @(posedge clk) last_rise = $realtime;
+  always @(posedge clk) begin
+    last_rise     = $realtime;
+    asked_at_rise = asked;
+  end
 
   always @(negedge clk) begin
-    last_fall     = $realtime;
-    asked_at_fall = asked;
+    last_fall = $realtime;
+    held      = asked_at_rise;
     if (en === 1'b1) synchronised = 1'b1;
   end
 
@@ -87,9 +92,9 @@ module sequencer_monitor (
     if (!synchronised && {mode, mode_low} !== asked)
       fail($sformatf("mode bits %b%b do not follow the pins (fast=%b low=%b) before synchronisation",
                      mode, mode_low, fast, low));
-    if (synchronised && {mode, mode_low} !== asked_at_fall)
-      fail($sformatf("mode bits %b%b differ from the pins at the last falling edge (%b)",
-                     mode, mode_low, asked_at_fall));
+    if (synchronised && {mode, mode_low} !== held)
+      fail($sformatf("mode bits %b%b differ from the pins at the rising edge before the last falling edge (%b)",
+                     mode, mode_low, held));
   endtask
 
   always @(inputs or outputs or armed) begin
@@ -201,7 +206,10 @@ module wake_sequencer_tb;
   localparam real OFF_EDGE    = 0.37;   // ns
 
   // Stimulus is placed OFF_EDGE away from the clock edges so that no input
-  // changes in the same time step as an edge.
+  // changes in the same time step as an edge, except in the edge cases, which
+  // move the pins one time step (1 ps) either side of an edge or on it.
+  real FALL_SKEWS [3] = '{-0.001, 0.0, 0.001};
+  real RISE_SKEWS [2] = '{-0.001, 0.001};
 
   // Pin settings {fast, low}. The low mode is reached with fast at either level.
   localparam logic [1:0] FAST     = 2'b10;
@@ -266,6 +274,15 @@ module wake_sequencer_tb;
   wake_sequencer off_dut (.inputs(off_inputs), .outputs(off_outputs));
   sequencer_monitor off (.inputs(off_inputs), .outputs(off_outputs), .armed(1'b1));
 
+  // Powered up with en low on an inverted clock, so a falling edge comes
+  // before the mode synchroniser has been clocked; low mode with fast high
+  logic       early_en = 1'b0, early_bias_ok = 1'b0;
+  wire  [4:0] early_inputs = {~clk, early_en, 1'b1, 1'b1, early_bias_ok};
+  wire  [5:0] early_outputs;
+
+  wake_sequencer early_dut (.inputs(early_inputs), .outputs(early_outputs));
+  sequencer_monitor early (.inputs(early_inputs), .outputs(early_outputs), .armed(1'b1));
+
   // ----------------------------------------------------------------------------
   // Helpers
   // ----------------------------------------------------------------------------
@@ -302,6 +319,12 @@ module wake_sequencer_tb;
   // First rising edge after a time, from a falling-edge reference
   function automatic real next_rise(input real after, input real fall_ref, input real p);
     return fall_ref + p / 2.0 + $ceil((after - fall_ref - p / 2.0) / p) * p;
+  endfunction
+
+  // Falling edge that acts on a pin change: the synchroniser takes it on the
+  // next rising edge. Stimulus never lands on a rising edge itself.
+  function automatic real acting_fall(input real change_at, input real fall_ref, input real p);
+    return next_rise(change_at, fall_ref, p) + p / 2.0;
   endfunction
 
   task automatic wait_until(input real when);
@@ -438,7 +461,7 @@ module wake_sequencer_tb;
     main.clear_counts();
     {fast, low} = to;
 
-    t_edge  = t_fall + p;
+    t_edge  = acting_fall($realtime, t_fall, p);
     t_ready = t_edge + p / 2.0 + (hold_of(to) - 1) * p + p / 2.0;
     wait_until(t_ready + p / 4.0);
 
@@ -453,11 +476,11 @@ module wake_sequencer_tb;
   endtask
 
   // The pins move to another mode during the hold, at_time after the falling
-  // edge before en
+  // edge before en. A change that acts after the release drops ready again.
   task automatic change_in_hold_case(input logic [1:0] from, input logic [1:0] to,
                                      input real at_time);
     real p, t_fall, t_edge, t_ready;
-    bit  released;
+    bit  released, was_ready;
 
     power_down(from);
     p = period;
@@ -469,11 +492,12 @@ module wake_sequencer_tb;
     wait_until(t_fall + at_time);
     {fast, low} = to;
 
-    // Counts start just before the edge that sees the change
-    t_edge  = t_fall + p * $ceil(at_time / p);
+    // Counts start just before the edge that acts on the change
+    t_edge  = acting_fall($realtime, t_fall, p);
     t_ready = t_edge + p / 2.0 + (hold_of(to) - 1) * p + p / 2.0;
     wait_until(t_edge - 1.0);
-    released = (main.preset === 1'b0);
+    released  = (main.preset === 1'b0);
+    was_ready = (main.ready === 1'b1);
     main.clear_counts();
     wait_until(t_ready + p / 4.0);
 
@@ -481,13 +505,18 @@ module wake_sequencer_tb;
     main.expect_event("preset rise", main.preset_rise_at, main.preset_rises, t_edge,  released ? 1 : 0);
     main.expect_event("preset fall", main.preset_fall_at, main.preset_falls, t_edge + p / 2.0, 1);
     main.expect_event("ready rise",  main.ready_rise_at,  main.ready_rises,  t_ready, 1);
-    main.expect_no_event("ready fall", main.ready_falls);
+    main.expect_event("ready fall",  main.ready_fall_at,  main.ready_falls,  t_edge,  was_ready ? 1 : 0);
     expect_mode(to, "after the change in the hold");
   endtask
 
-  // The pins move to another mode after en but before the synchroniser takes it
-  task automatic change_before_sync_case(input logic [1:0] from, input logic [1:0] to);
-    real p, t_fall, t_change, t_ready;
+  // The pins move to another mode after en, at_time after the falling edge
+  // before en, and before that edge synchronises en. The outputs follow the
+  // pins until then. A change while clk is high reaches the synchroniser only
+  // after the hand-over, so the mode goes back for one cycle and then restarts
+  // the hold.
+  task automatic change_before_sync_case(input logic [1:0] from, input logic [1:0] to,
+                                         input real at_time);
+    real p, t_fall, t_change, t_sync, t_act, t_ready;
 
     power_down(from);
     p = period;
@@ -496,26 +525,77 @@ module wake_sequencer_tb;
     main.clear_counts();
     en = 1'b1;
     bias_ok <= #(50.0) 1'b1;
-    #(0.3 * p);
+    wait_until(t_fall + at_time);
     {fast, low} = to;
     t_change    = $realtime;
 
-    t_ready = t_fall + 1.5 * p + (hold_of(to) - 1) * p + p / 2.0;
+    t_sync  = t_fall + p;
+    t_act   = acting_fall(t_change, t_fall, p);
+    t_ready = t_act + p / 2.0 + (hold_of(to) - 1) * p + p / 2.0;
     wait_until(t_ready + p / 4.0);
 
-    main.expect_event("mode change", main.mode_change_at, main.mode_changes, t_change, 1);
-    main.expect_event("preset fall", main.preset_fall_at, main.preset_falls, t_fall + 1.5 * p, 1);
-    main.expect_event("ready rise",  main.ready_rise_at,  main.ready_rises,  t_ready, 1);
+    if (t_act < t_sync + p / 2.0) begin
+      main.expect_event("mode change", main.mode_change_at, main.mode_changes, t_change, 1);
+      main.expect_event("preset fall", main.preset_fall_at, main.preset_falls, t_sync + p / 2.0, 1);
+      main.expect_no_event("preset rise", main.preset_rises);
+    end else begin
+      main.expect_event("mode change", main.mode_change_at, main.mode_changes, t_act, 3);
+      main.expect_event("preset rise", main.preset_rise_at, main.preset_rises, t_act, 1);
+      main.expect_event("preset fall", main.preset_fall_at, main.preset_falls, t_act + p / 2.0, 2);
+    end
+    main.expect_event("ready rise", main.ready_rise_at, main.ready_rises, t_ready, 1);
+    main.expect_no_event("ready fall", main.ready_falls);
     expect_mode(to, "after the change before synchronisation");
   endtask
 
-  // A pin pulses between two falling edges once ready and must be ignored
+  // The pins move once ready, skew from a falling edge (zero puts the change
+  // in the same time step as the edge) or from a rising edge. Only a rising
+  // edge may take the change, so a change just before a falling edge must not
+  // act on that edge. A move between the two low settings changes nothing.
+  task automatic edge_change_case(input logic [1:0] from, input logic [1:0] to,
+                                  input bit on_rise, input real skew);
+    real p, t_fall, t_edge, t_act, t_ready;
+
+    wake_case(from, 0.6 * period_of(from) + OFF_EDGE, 300.0, -1);
+    p = period;
+    @(negedge clk);
+    t_fall = $realtime;
+    t_edge = t_fall + (on_rise ? 1.5 : 1.0) * p;
+    wait_until(t_edge - p / 4.0);
+    main.clear_counts();
+    wait_until(t_edge + skew);
+    {fast, low} = to;
+
+    t_act   = on_rise ? ((skew < 0.0) ? t_edge + p / 2.0 : t_edge + 1.5 * p) : t_edge + p;
+    t_ready = t_act + p / 2.0 + (hold_of(to) - 1) * p + p / 2.0;
+    wait_until(t_ready + p / 4.0);
+
+    if (mode_of(from) == mode_of(to)) begin
+      main.expect_no_event("mode change", main.mode_changes);
+      main.expect_no_event("ready fall",  main.ready_falls);
+      main.expect_no_event("preset rise", main.preset_rises);
+      if (main.ready !== 1'b1) main.fail("ready low after fast moved at an edge in the low mode");
+      return;
+    end
+
+    main.expect_event("mode change", main.mode_change_at, main.mode_changes, t_act,  1);
+    main.expect_event("ready fall",  main.ready_fall_at,  main.ready_falls,  t_act,  1);
+    main.expect_event("rst rise",    main.rst_rise_at,    main.rst_rises,    t_act,  1);
+    main.expect_event("preset rise", main.preset_rise_at, main.preset_rises, t_act,  1);
+    main.expect_event("preset fall", main.preset_fall_at, main.preset_falls, t_act + p / 2.0, 1);
+    main.expect_event("ready rise",  main.ready_rise_at,  main.ready_rises,  t_ready, 1);
+    expect_mode(to, $sformatf("after a change %0.3f ns from a %s edge", skew,
+                              on_rise ? "rising" : "falling"));
+  endtask
+
+  // A pin pulses between two rising edges once ready, across a falling edge,
+  // and must be ignored
   task automatic glitch_case(input logic [1:0] pins, input logic [1:0] pulse);
     real p;
 
     wake_case(pins, 0.45 * period_of(pins) + OFF_EDGE, 200.0, -1);
     p = period;
-    @(negedge clk);
+    @(posedge clk);
     #(0.2 * p + OFF_EDGE);
     main.clear_counts();
     {fast, low} = pulse;
@@ -677,6 +757,20 @@ module wake_sequencer_tb;
     off_en = 1'b1;
     #(600.0);
     off_bias_ok = 1'b1;
+
+    // The same on the inverted clock, whose falling edges are at 500 ns past
+    // each microsecond
+    wait_until(15200.0 + OFF_EDGE);
+    early.clear_counts();
+    early_en = 1'b1;
+    #(600.0);
+    early_bias_ok = 1'b1;
+    wait_until(16500.0 + (HOLD_LOW - 1) * PERIOD_FAST + PERIOD_FAST / 4.0);
+    early.expect_event("preset fall", early.preset_fall_at, early.preset_falls, 16000.0, 1);
+    early.expect_event("ready rise", early.ready_rise_at, early.ready_rises,
+                       16500.0 + (HOLD_LOW - 1) * PERIOD_FAST, 1);
+    if (early.mode !== 1'b0 || early.mode_low !== 1'b1)
+      early.fail("not in the low mode with fast and low both high");
   end
 
   // ----------------------------------------------------------------------------
@@ -742,10 +836,22 @@ module wake_sequencer_tb;
             change_case(settings[s], settings[t], (k + 0.5) * p / 4.0 + OFF_EDGE);
           change_in_hold_case(settings[s], settings[t], 1.3 * p + OFF_EDGE);
           change_in_hold_case(settings[s], settings[t], 1.7 * p + OFF_EDGE);
-          change_before_sync_case(settings[s], settings[t]);
+          change_before_sync_case(settings[s], settings[t], 0.4 * p + OFF_EDGE);
+          change_before_sync_case(settings[s], settings[t], 0.7 * p + OFF_EDGE);
         end
 
-    // Pulses of either pin, which no falling edge sees
+    // Changes on and just either side of a falling edge, and either side of a
+    // rising edge, including fast moving in the low mode
+    foreach (settings[s])
+      foreach (settings[t])
+        if (s != t) begin
+          foreach (FALL_SKEWS[k])
+            edge_change_case(settings[s], settings[t], 1'b0, FALL_SKEWS[k]);
+          foreach (RISE_SKEWS[k])
+            edge_change_case(settings[s], settings[t], 1'b1, RISE_SKEWS[k]);
+        end
+
+    // Pulses of either pin, which no rising edge sees
     foreach (settings[s]) begin
       glitch_case(settings[s], settings[s] ^ 2'b10);
       glitch_case(settings[s], settings[s] ^ 2'b01);
@@ -782,9 +888,10 @@ module wake_sequencer_tb;
           $display("  %s  bias_ok %s  %0.2f", name, when, worst_cycles[m][b]);
         end
 
-    $display("failures = %0d", main.failures + cold.failures + late.failures + off.failures);
+    $display("failures = %0d",
+             main.failures + cold.failures + late.failures + off.failures + early.failures);
     $display("reset_unknowns = %0d",
-             main.unknowns + cold.unknowns + late.unknowns + off.unknowns);
+             main.unknowns + cold.unknowns + late.unknowns + off.unknowns + early.unknowns);
     $finish;
   end
 
