@@ -61,6 +61,8 @@ module cisora_model #(
   // bias both come up before the first falling edge, which the slow-mode
   // settling stimulus does.
   logic synced          = 1'b0;
+  logic fast_sync       = 1'b0;
+  logic low_sync        = 1'b0;
   logic mode_held       = 1'b0;
   logic mode_low_held   = 1'b0;
   logic released        = 1'b0;
@@ -68,25 +70,33 @@ module cisora_model #(
   logic restart_taken   = 1'b0;
   int   count           = 0;
 
-  logic pick_fast, pick_low, mode, mode_low, change, restart_pending;
+  logic pick_fast, pick_low, sync_fast, sync_low, mode, mode_low, change, restart_pending;
   int   hold;
 
   // low selects the low mode whatever fast is
   assign pick_fast       = fast & ~low;
   assign pick_low        = low;
+  assign sync_fast       = fast_sync & ~low_sync;
+  assign sync_low        = low_sync;
   assign mode            = (en & synced) ? mode_held : pick_fast;
   assign mode_low        = (en & synced) ? mode_low_held : pick_low;
-  assign change          = synced & ((pick_fast ^ mode_held) | (pick_low ^ mode_low_held));
+  assign change          = synced & ((sync_fast ^ mode_held) | (sync_low ^ mode_low_held));
   assign restart_pending = restart_request ^ restart_taken;
-  assign hold            = mode_low ? HOLD_LOW : (mode ? HOLD_FAST : HOLD_SLOW);
+  assign hold            = mode_low_held ? HOLD_LOW : (mode_held ? HOLD_FAST : HOLD_SLOW);
   assign ready           = awake & released;
 
   always @(negedge clk or negedge en)
     synced <= en;
 
+  // The pins are taken on the rising edge and held from the next falling edge
+  always @(posedge clk) begin
+    fast_sync <= fast;
+    low_sync  <= low;
+  end
+
   always @(negedge clk) begin
-    mode_held     <= pick_fast;
-    mode_low_held <= pick_low;
+    mode_held     <= sync_fast;
+    mode_low_held <= sync_low;
   end
 
   // Release on the falling edge that starts a phi2

@@ -156,8 +156,9 @@ def test_ready_rises_at_the_falling_edge(tmp_path, mode, values, release_us):
 
 
 # The case testbench changes among the three modes by one pin and by both,
-# toggles fast in the low mode, drops en in phi2 and gives en a pulse shorter
-# than the start-up
+# toggles fast in the low mode, drops en in phi2, gives en a pulse shorter
+# than the start-up, and moves fast in phi1 after en but before the falling
+# edge that synchronises en
 @pytest.mark.parametrize("holds", [(1, 1, 1), (2, 1, 1), (1, 3, 1), (1, 1, 2)])
 def test_ready_follows_the_rtl_sequencer(tmp_path, holds):
     top = "model_ready_tb"
@@ -170,7 +171,7 @@ def test_ready_follows_the_rtl_sequencer(tmp_path, holds):
     ran = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, capture_output=True, text=True, check=True)
     printed = dict(line.split(" = ") for line in ran.stdout.splitlines() if " = " in line)
     assert printed.get("mismatches") == "0", ran.stdout
-    assert printed.get("ready_rises") == "14", ran.stdout
+    assert printed.get("ready_rises") == "15", ran.stdout
 
 
 # ------------------------------------------------------------------------------

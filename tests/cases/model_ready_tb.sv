@@ -77,7 +77,7 @@ module model_ready_tb #(
   // Stimulus
   // ----------------------------------------------------------------------------
 
-  initial repeat (220) #(PERIOD_NS / 2) clk = ~clk;
+  initial repeat (240) #(PERIOD_NS / 2) clk = ~clk;
 
   initial begin
     #(2.2 * PERIOD_NS) en = 1'b1;                 // wake in fast mode
@@ -107,7 +107,10 @@ module model_ready_tb #(
     #(6.7 * PERIOD_NS) en = 1'b0;                 // power down, then wake in fast mode
     {fast, low} = 2'b10;
     #(3.0 * PERIOD_NS) en = 1'b1;
-    #(8.0 * PERIOD_NS);
+    #(8.0 * PERIOD_NS) en = 1'b0;                 // power down in phi2
+    #(2.75 * PERIOD_NS) en = 1'b1;                // wake in phi2, then fast falls in
+    #(0.55 * PERIOD_NS) fast = 1'b0;              // phi1 before en is synchronised
+    #(7.7 * PERIOD_NS);
     $display("mismatches = %0d", mismatches);
     $display("ready_rises = %0d", rises);
     $finish;
