@@ -7,6 +7,8 @@ the plan's review (Design review of the architecture) in turn: the failing
 case, its severity, the fix in the circuit, logic or benches, and the bench,
 row or run that covers it. The second part holds the cases of a second review
 of the plan that held for the plan, with what was simulated to show them.
+The third part takes the findings of the review of the work beyond the
+specification, and two faults found while that work was built.
 
 The figures of the first table come from the schematic and name their run.
 "Full run" there means ``signoff run signoff/cisora.toml`` on the circuit of
@@ -251,6 +253,141 @@ assumes a quantiser step of half the DAC's span. With the comparator's levels
 at plus and minus full scale the ideal loop gives 83.65 dB at -6 dBFS, and
 the model's loop 83.69 dB (design notes, 6.3). Both are held by row
 model_settle and printed by model_sqnr in the full run.
+
+Findings of the plan's third review
+===================================
+
+The third review read the plan's section on the work beyond the
+specification: a low-power mode, the output swing that the loop needs, the
+four schematic blocks drawn and the analog half assembled as one macro. The
+low-power mode and the output swing are built now. The findings that belong to
+drawing the other blocks and to the macro (19, 21, 22, 24 and 26) are open and
+go into that work, and nothing of them has been run yet. "Run C" in this table
+means ``make signoff`` on commit 83ea49d, which ended SIGNOFF PASS on
+both configurations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 30 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Bench, row or run
+   * - 19
+     - Both planted circuit faults patch the bias generator's SPICE, so they
+       go dark once the bias generator is simulated from its layout.
+     - high
+     - Open. The bias generator is still a schematic, so both faults still
+       act and are caught (run C). They move into its layout script when it
+       is drawn.
+     - The faults check of the run that first lists the bias generator's
+       layout. Not run yet.
+   * - 20
+     - The plus and minus 1.2 V output row was taken as out of reach at the
+       slow corners, with vcm at 0.6 vdd and the outputs at vcm.
+     - none
+     - Rows swing_fast and swing_low hold every integration step out to plus
+       and minus 1.2 V differential to the small-signal step within 0.1 %
+       of it. The swing benches also print vcm and the output common mode,
+       and the datasheet and the README give both as measured.
+     - swing_fast and swing_low at every corner, run C: at most
+       0.0043 % (ss_hot) and 0.0094 % (ff_hot). vcm at rest is
+       0.563 to 0.570 vdd in fast mode and 0.591 to 0.593 vdd in low
+       mode, with the outputs 31 to 46 mV below it.
+   * - 21
+     - switch_ron_c reads device conductances inside sc_network, which an
+       extraction renumbers.
+     - high
+     - Open. sc_network is still a schematic. The bench-only copy of its
+       schematic comes with its layout.
+     - switch_ron_c in the run that first lists sc_network's layout. Not run
+       yet.
+   * - 22
+     - The macro's LVS refuses the 0 V tail source VTAIL in the ota level.
+     - medium
+     - Open. The macro is not built yet.
+     - lvs of the macro's configuration. Not run yet.
+   * - 23
+     - Low-mode transients at the fast decks' step caps would push CI far
+       past its aim of 30 minutes.
+     - medium
+     - The low-mode whole-circuit decks cap their step at 20 ns against 2 ns
+       in fast mode. At tt a 5 ns cap moved the settling and power figures by
+       0.17 % at most (design notes, 2.18).
+     - Run C's sign-off took 32 minutes on 8 cores, over the aim of 30
+       minutes. .ci/run prints the wall time of every CI run.
+   * - 24
+     - One fixed bootstrapped-switch cell cannot give both the 2 um gates and
+       the 1 um reset gates.
+     - medium
+     - Open. Belongs to the drawing of sc_network.
+     - lvs of sc_network. Not run yet.
+   * - 25
+     - A change of fast restarts the wake-up while low is high.
+     - medium
+     - The sequencer restarts only on a change of the selected mode, fast
+       and not low, or low, so fast toggling with low high changes nothing.
+     - The Icarus bench toggles fast with low high and checks that ready
+       stays high and no output moves (row seq_bench). wake_low toggles fast
+       twice with low high in its steady case, and row wake_low_steady counts
+       the falls of ready there: 0 at every corner of run C.
+   * - 26
+     - The new configurations' locked limits files are not in the lock.
+     - medium
+     - Open. No new configuration is added in this work, so nothing is
+       waiting on the lock yet.
+     - The lock check of the landing that adds the first block's
+       configuration.
+   * - 27
+     - ``make sim`` on a fresh clone after ``make setup`` stops at every
+       case, because the drawn core's GDS is missing.
+     - medium
+     - sim, ac, wake and model build the core's layout as a prerequisite,
+       and plots runs the benches behind its curves when it is given no
+       folder of runs. The README no longer asks for ``make layout`` first.
+     - A fresh clone: ``make setup`` and then each of the specification's
+       make targets, ``make sim MODE=low`` among them.
+
+Two faults were found while the low mode was built and are kept here beside
+the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 30 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Bench, row or run
+   * - 28
+     - Low mode at ff_hot: o1 sits only 0.63 V under vdd, the Rz replica
+       asks for vrz above the rail and XMRA stays in weak inversion, so
+       pm_low read 14.7 degrees.
+     - high
+     - A 2 um by 2 um PMOS beside each XMRA, on in low mode only, takes over
+       where o1 sits high (design notes, 1.11).
+     - Row pm_low at every corner, run C: at least 64.9 degrees (ff_cold), 71.0 degrees at ff_hot. [[fault]]
+       low_nulling_inverted hands the core the inverted gate signal and is
+       caught by pm_low.
+   * - 29
+     - fast and low reached the held mode and the change detector through
+       different flops on the same falling edge, so a pin edge inside the
+       setup window could change the mode without a restart while ready
+       stayed high. The same held for fast before the low mode existed.
+     - high
+     - Each pin is taken by one flop on the rising edge, and the held mode,
+       the change detector and the hold count read only that copy. A change
+       that arrives while clk is high now acts one cycle later. If en is high
+       at power-up and the clock's first edge is falling, the mode bits are
+       unknown in Icarus for that one cycle while ready is low.
+     - Row seq_bench: the Icarus bench moves the pins 1 ps either side of
+       each clock edge and in the same time step as the falling edge, and
+       checks at every mode event that ready is low. The previous RTL gave
+       584 failures on it. The mode-change cases of wake_fast, wake_slow and
+       wake_low each gained one cycle (run C: at most 2.98 cycles).
 
 Cases of the second review
 ==========================

@@ -102,6 +102,10 @@ Widening XMRA was not enough to mend it. In weak inversion each doubling of its 
 
 With every bias leg at a sixteenth, power_low read 0.1004 mW at tt (signoff sim of the circuit of commit 597aeeb with the first low-mode decks) against the stretch limit of 0.1 mW. The 10 uA reference gives 18 uW of it and the pull-ups about 63 uW. The vcm string was the one load that did not scale, with 1.44 uA in every mode. Low mode now switches in a string of its own, five 1 MOhm units drawing 0.36 uA, and switches the main string out, so the tap ratio is the same in every mode. power_low then read 0.0986 mW, power_slow 0.3255 mW (0.3256 mW before) and powerdown 0.118 uA at ff_hot.
 
+### 1.13 Bias start-up slowed by the low-mode units
+
+With the three low-mode units first switched at their drains, as the slow-mode units are, their 240 um2 of gate sat on vbn in every mode. The start-up bench at tt (signoff sim of commit 018194b) then read 0.199 us for the fast-mode en step and 0.498 us for the slow-mode one, against 0.118 us and 0.141 us before the low mode (signoff sim of commit d6b5066). The units are now switched at their gates, which a pull-down holds at ground outside low mode, so outside low mode only their drains load vbn. The same bench then read 0.124 us for the fast-mode en step. The fast 100 ns ramp now reads 0.40 us (0.096 us before). A run with the main vcm string switched from enb and bias_en as before, in place of the new gates that pick the string by mode, read 0.102 us there, so the string's later switching causes it. The slow-mode en step reads 0.343 us (0.141 us before), and that run left it at 0.336 us, so its cause was not found. Every start-up figure stays under 0.5 us against the row's 2 us.
+
 ## 2 Benches and simulation
 
 ### 2.1 Loop break by inductor gave a false operating point
@@ -285,3 +289,7 @@ The error of 8.9 % that is left comes from the first 7 ns of the phase. The outp
 ### 6.3 The ideal loop gives 83.7 dB at -6 dBFS, not 94 dB
 
 The usual estimate of 100 dB for a second-order one-bit loop at an oversampling ratio of 128 takes a quantiser step of half the DAC's span. The comparator's two levels sit at plus and minus full scale, so the step is the whole span and the linear estimate falls by 6 dB, to about 94 dB at full scale and 88 dB at -6 dBFS. The loop with two ideal integrators gives 83.65 dB at -6 dBFS, and 69.1, 83.6 and 100.5 dB at ratios of 64, 128 and 256, the 15 dB an octave of second-order shaping. The model's loop gives 83.69 dB, so the model's settling and finite gain cost nothing that the spectrum shows.
+
+### 6.4 The low-mode model misses its settling by 73 %
+
+The model bench fits a time constant from the step's error tail between 1 % and 0.1 % of the step. In low mode that tail holds a slow part: the error falls to about 0.75 mV within 800 ns, stays there until about 1.2 us and only then settles, so the fit reads 375.6 ns where the single pole gives 117.1 ns. The model's single exponential then takes 2.60 us to settle against 1.50 us on the transistors, an error of 73.4 % (model bench of run C at tt). The slow mode's comparison reads 184.3 ns against 220.9 ns (16.6 %). Both are printed beside the fast-mode row and gate nothing. A model with a second, slower time constant would follow the low mode more closely, and was not built.
