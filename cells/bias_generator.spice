@@ -206,8 +206,8 @@ XSFB  fast_bot    charge   vss         vss  sky130_fd_pr__nfet_01v8 w=6   l=0.35
 
 * The output common mode reaches vcm through Ci and Cs in series, and cmfb2
 * compares the output with vcm. The decoupling keeps that path to about 10 %
-* of an output step, and is split 3 : 2 so vcm follows 0.6 vdd through
-* supply steps.
+* of an output step, and is split 3 : 2 so vcm follows the strings' tap at
+* 0.6 vdd through supply steps.
 XCCT  vdd         vcm      sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5 $ 12 pF
 XCCB  vcm         vss      sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2 $ 8 pF
 
