@@ -506,9 +506,12 @@ SWITCHES = (                    # (switch, phase that closes it, capacitor it dr
 
 
 def switches(folder):
-    """Worst on-resistance times capacitor of each switch, from the gds of its two devices."""
     check_log(folder)
-    table = read_columns(folder / "switches.txt")
+    switch_time_constants(read_columns(folder / "switches.txt"))
+
+
+def switch_time_constants(table):
+    """Worst on-resistance times capacitor of each switch, from the gds of its two devices."""
     times = column(table, "time")
     worst = 0.0
     for name, phase, capacitance in SWITCHES:
@@ -527,9 +530,8 @@ GATES = (("s1p", "phi1"), ("s1n", "phi1"), ("s2", "phi1e"), ("s3", "phi2"),
 LIFT_SETTLE = 50e-9      # read a lifted gate this long after its phase rises
 
 
-def gate_droops(folder):
+def gate_droops(table):
     """Worst fall of each bootstrapped gate against its reference over a phase, in V."""
-    table = read_columns(folder / "switches.txt")
     times = column(table, "time")
     worst = 0.0
     for name, phase in GATES:
@@ -541,8 +543,10 @@ def gate_droops(folder):
 
 
 def switches_low(folder):
-    switches(folder)
-    gate_droops(folder)
+    check_log(folder)
+    table = read_columns(folder / "switches.txt")
+    switch_time_constants(table)
+    gate_droops(table)
 
 
 # ------------------------------------------------------------------------------
