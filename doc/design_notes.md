@@ -274,6 +274,10 @@ The sequencer went through the stock ORFS flow on sky130hd with the slow and fas
 
 The flow names its clock buffers after the clock net, and in 6_final.spef the bus bit of inputs[3] is escaped (`clkbuf_0_inputs\[3\]`). OpenSTA does not match these names to the design and warns 28 times (STA-1648, STA-1650), so the clock buffers' nets were timed without parasitics in the flow's own final report. flow/timing.tcl therefore extracts the parasitics again with OpenRCX in its own session instead of reading the SPEF. The worst hold slack moved from 0.173 ns in the flow's report to 0.158 ns, and the setup slack from 47.85 ns to 47.92 ns.
 
+### 5.2 Mode pins taken by two flops on one edge
+
+With the low mode added, the sequencer first took fast and low at the falling edge twice over: the held mode took the selected mode, and the change detector, which compared the raw pins with the held mode, was taken by the restart and release flops on the same edge. A pin edge inside the setup window of that edge could resolve one way in the held mode and the other way in the detector, so the mode changed with no restart while ready stayed high. The same held for fast before the low mode. Each pin is now taken by one flop on the rising edge, and the held mode, the change detector and the hold count read only that copy. A change that arrives while clk is high acts one cycle later, so the mode-change cases of wake_fast, wake_slow and wake_low grew by one cycle each (2.75, 2.94 and 2.98 cycles in run C). The Icarus bench now moves the pins 1 ps either side of each clock edge and in the same time step as the falling edge, and the previous RTL fails it with 584 failures. The flow on the new RTL met setup with 47.811 ns and hold with 0.161 ns.
+
 ## 6 Model
 
 The model's parameters are fitted at the corner by the model bench from four block runs: the open-loop ac benches of both modes, the amplifier closed around the switch network for one 0.8 V step (model_step), the phase generator alone (model_phase) and the start-up bench. The fitted fast-mode model is then compared with the whole circuit's settle_fast deck, run again in the same bench.
