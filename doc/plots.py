@@ -11,7 +11,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from figures import class_ab_sides, logic_level, open_loop_figures, spot_noise, step_cycles, wake_cases  # noqa: E402
+from figures import (class_ab_sides, logic_level, open_loop_figures, side_currents, spot_noise,  # noqa: E402
+                     step_cycles, wake_cases)
 from measure import MeasureError, clock_edges, column, crossings, read_columns, value_at  # noqa: E402
 
 NOISE_SPOT    = 100e3
@@ -180,8 +181,7 @@ def figure(rows=1):
 def save(shape, path, colors=None):
     shape.tight_layout()
     shape.savefig(path, dpi=DPI)
-    import matplotlib.pyplot as plt
-    plt.close(shape)
+    pyplot().close(shape)
 
     # Four panels of antialiased lines come close to 50 kB, and a palette of a few dozen colors looks the same
     if colors:
@@ -314,9 +314,7 @@ def draw_class_ab(table, marks, label, path):
                ("sink", f"sink XMD{letter}", "tab:green"),
                ("pulldown", "whole pull-down", "black"))
     times, out = column(table, "time"), column(table, "out_diff")
-    currents = {"pullup": column(table, f"pullup_{side}"), "mirror": column(table, f"mirror_{side}"),
-                "sink": column(table, f"sink_{side}")}
-    currents["pulldown"] = [mirror + sink for mirror, sink in zip(currents["mirror"], currents["sink"])]
+    currents = side_currents(table, side)
 
     shape, axes = pyplot().subplots(2, 2, figsize=(WIDTH, HEIGHT), dpi=DPI, sharex="col", sharey="row")
     for column_index, (cycle, given) in enumerate(marks["steps"]):
