@@ -23,6 +23,15 @@ XBIAS   vdd 0 iref bias_en mode mode_low vbn vbp vbpc vbnc vref1 vtri vrz lowb v
 XCORE vdd 0 vip vin outp outn o1p o1n vbn vbp vbpc vbnc g1 vtri vrz lowb g2 bias_en 0 ota_core
 XCM1  vdd 0 o1p o1n vref1 vbp c1 preset cmfb1
 XCM2  vdd 0 outp outn cmref vbn vbp c2 preset cmfb2
+CWBN  vbn   0 30f
+CWBP  vbp   0 40f
+CWPC  vbpc  0 15f
+CWNC  vbnc  0 15f
+CWR1  vref1 0 15f
+CWTR  vtri  0 15f
+CWRZ  vrz   0 20f
+CWC1  c1    0 20f
+CWC2  c2    0 20f
 CLP   outp 0 20p
 CLN   outn 0 20p
 XCIP  outp sump sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5

@@ -41,9 +41,10 @@ XOTA  vdd 0 sumn sump outp outn vbn vbp vbpc vbnc vref1 vtri vrz lowb vcm preset
 XSC   vdd 0 clk bias_en rst inp inn vcm sump sumn outp outn sc_network
 CLP   outp 0 20p
 CLN   outn 0 20p
-CWVCM vcm  0 50f
-CWSP  sump 0 20f
-CWSN  sumn 0 20f
+CWVCM vcm     0 80f
+CWSP  sump    0 40f
+CWSN  sumn    0 40f
+CWOK  bias_ok 0 10f
 
 .nodeset v(outp)={0.6*vdd} v(outn)={0.6*vdd}
 * The bias_ok detector holds a latch; starting it at its enabled state keeps

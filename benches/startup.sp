@@ -10,7 +10,15 @@ XREF  vbench supply iref bench_reference
 XBIAS supply 0 iref enable modesel lowsel vbn vbp vbpc vbnc vref1 vtri vrz lowb vcm ok bias_generator
 XPN   probe_n vbn 0      0      sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPP   probe_p vbp supply supply sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-COK   ok      0   10f
+COK   ok      0   20f $ bench input and the route to the sequencer
+CWBN  vbn     0   30f
+CWBP  vbp     0   40f
+CWPC  vbpc    0   15f
+CWNC  vbnc    0   15f
+CWR1  vref1   0   15f
+CWTR  vtri    0   15f
+CWRZ  vrz     0   20f
+CWCM  vcm     0   80f
 .ends startup_case
 
 VBENCH vbench 0 {vdd}

@@ -208,8 +208,16 @@ XSFB  fast_bot    charge   vss         vss  sky130_fd_pr__nfet_01v8 w=6   l=0.35
 * compares the output with vcm. The decoupling keeps that path to about 10 %
 * of an output step, and is split 3 : 2 so vcm follows the strings' tap at
 * 0.6 vdd through supply steps.
-XCCT  vdd         vcm      sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5 $ 12 pF
-XCCB  vcm         vss      sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2 $ 8 pF
+XCCT1 vdd         vcm      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 12 pF as six 2 pF units, XCTR's unit
+XCCT2 vdd         vcm      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCCT3 vdd         vcm      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCCT4 vdd         vcm      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCCT5 vdd         vcm      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCCT6 vdd         vcm      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCCB1 vcm         vss      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 8 pF as four units
+XCCB2 vcm         vss      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCCB3 vcm         vss      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCCB4 vcm         vss      sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * ------------------------------------------------------------------------------
 * Power-down clamps
@@ -227,18 +235,5 @@ XKR1  vref1       bias_en  vdd         vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.35
 XKRC  vref1_copy  bias_en  vdd         vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
 XKMO  mirror_out  bias_en  vdd         vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
 XKRS  rz_sense    bias_en  vdd         vdd  sky130_fd_pr__pfet_01v8 w=1   l=0.35 ad=0.29  as=0.29  pd=2.58   ps=2.58
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-CWBN  vbn         vss      30f $ routes to the tail and cmfb2
-CWBP  vbp         vss      40f $ routes to the folding sources and both cmfb cells
-CWPC  vbpc        vss      15f
-CWNC  vbnc        vss      15f
-CWR1  vref1       vss      15f
-CWTR  vtri        vss      15f
-CWRZ  vrz         vss      20f
-CWCM  vcm         vss      30f $ route to the switch network
-CWOK  bias_ok     vss      10f
 
 .ends bias_generator

@@ -23,8 +23,9 @@ XSC  vdd vss clk en rst inp inn vcm sump sumn outp outn sc_network
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-CWVCM vcm  vss 50f $ vcm runs to the network, cmfb2 and the pin
-CWSP  sump vss 20f $ summing nodes between network and amplifier
-CWSN  sumn vss 20f
+CWVCM vcm     vss 80f $ bias generator to the network, cmfb2 and the pin
+CWSP  sump    vss 40f $ summing nodes, network to amplifier input
+CWSN  sumn    vss 40f
+CWOK  bias_ok vss 10f
 
 .ends cisora

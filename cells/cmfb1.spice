@@ -31,6 +31,4 @@ XMRG rep   presetb rsrc vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.1
 XMRD rep   rep     vss  vss sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8  as=5.8  pd=40.58  ps=40.58  $ three times XMD1
 XMPS vc1   preset  rep  vss sky130_fd_pr__nfet_01v8 w=10   l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ preset switch near 0.7 V
 
-CWC1 vc1 vss 20f $ route to both sinks
-
 .ends cmfb1

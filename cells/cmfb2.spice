@@ -33,7 +33,6 @@ XMRG rep   presetb rsrc vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.1
 XMRD rep   rep     vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.5  ad=0.87 as=0.87 pd=6.58   ps=6.58   $ three times XMD
 XMPS vc2   preset  rep  vss sky130_fd_pr__nfet_01v8 w=10   l=0.15 ad=2.9  as=2.9  pd=20.58  ps=20.58  $ preset switch near 0.8 V
 
-CWC2 vc2   vss 20f $ route to both CM pull-downs
 CWSN sense vss 10f
 
 .ends cmfb2

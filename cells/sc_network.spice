@@ -144,8 +144,6 @@ Cb_cs_p      input_p      vss  30f   $ met3 plate to substrate, 3.7 fF per unit
 Cb_cs_n      input_n      vss  30f   $ met3 plate to substrate, 3.7 fF per unit
 Cb_ci_p      outp         vss  60f   $ met3 plate to substrate, 3.7 fF per unit
 Cb_ci_n      outn         vss  60f   $ met3 plate to substrate, 3.7 fF per unit
-Cw_sump      sump         vss  20f   $ estimate, run to the amplifier input
-Cw_sumn      sumn         vss  20f   $ estimate, run to the amplifier input
 Cw_sample_p  sample_p     vss   5f   $ estimate
 Cw_sample_n  sample_n     vss   5f   $ estimate
 

@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import spectrum  # noqa: E402
 from measure import MeasureError  # noqa: E402

@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import figures  # noqa: E402
 from measure import (MeasureError, clock_edges, column, edge_delays, read_columns,  # noqa: E402
@@ -17,8 +18,8 @@ from measure import (MeasureError, clock_edges, column, edge_delays, read_column
 import model_sim  # noqa: E402
 import spectrum  # noqa: E402
 
-BENCHES = Path(__file__).resolve().parent
-ROOT    = BENCHES.parent
+ROOT    = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 BETA    = 0.62       # Ci / (Ci + Cs + input capacitance)
 HOLD    = {"fast": 1, "slow": 1, "low": 1}
 PERIOD  = {"fast": 1e-6, "slow": 4e-6, "low": 16e-6}

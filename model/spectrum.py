@@ -1,7 +1,7 @@
 # ==============================================================================
 # spectrum.py   spectrum and in-band SQNR of the one-bit loop
 # ==============================================================================
-"""python3 benches/spectrum.py DECISIONS   (writes spectrum.txt beside DECISIONS)"""
+"""python3 model/spectrum.py DECISIONS   (writes spectrum.txt beside DECISIONS)"""
 
 import argparse
 import math
@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from measure import MeasureError  # noqa: E402
 

@@ -239,7 +239,7 @@ Single benches run through `signoff sim` at one corner, and draw the core first 
 | cells/   | One SPICE subcircuit per block, with the top levels ota and cisora        |
 | layout/  | The klayout.db script of the drawn core and its picture script            |
 | rtl/     | The wake-up sequencer and its build rules                                 |
-| model/   | The real-number model of the integrator                                   |
+| model/   | The real-number model of the integrator, its fit from block runs (model.py), its Icarus runs (model_sim.py) and the loop's spectrum (spectrum.py) |
 | tb/      | The sequencer's Icarus testbench and the model's settling and loop testbenches |
 | flow/    | The sequencer's ORFS set-up, constraints, flow script and figure reader   |
 | benches/ | ngspice decks, the measurement code that reads their output, and the crossing configuration |
