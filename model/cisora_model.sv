@@ -65,6 +65,8 @@ module cisora_model #(
   logic low_sync        = 1'b0;
   logic mode_held       = 1'b0;
   logic mode_low_held   = 1'b0;
+  logic taken           = 1'b0;
+  logic loaded          = 1'b0;
   logic released        = 1'b0;
   logic restart_request = 1'b0;
   logic restart_taken   = 1'b0;
@@ -78,8 +80,10 @@ module cisora_model #(
   assign pick_low        = low;
   assign sync_fast       = fast_sync & ~low_sync;
   assign sync_low        = low_sync;
-  assign mode            = (en & synced) ? mode_held : pick_fast;
-  assign mode_low        = (en & synced) ? mode_low_held : pick_low;
+  assign mode            = (awake & loaded) ? mode_held
+                         : ((awake & count != 0) ? sync_fast : pick_fast);
+  assign mode_low        = (awake & loaded) ? mode_low_held
+                         : ((awake & count != 0) ? sync_low : pick_low);
   assign change          = synced & ((sync_fast ^ mode_held) | (sync_low ^ mode_low_held));
   assign restart_pending = restart_request ^ restart_taken;
   assign hold            = mode_low_held ? HOLD_LOW : (mode_held ? HOLD_FAST : HOLD_SLOW);
@@ -94,10 +98,18 @@ module cisora_model #(
     low_sync  <= low;
   end
 
+  // Until a rising edge has taken the pins since the bias came up, the held
+  // mode loads the pins themselves
+  always @(posedge clk or negedge awake)
+    taken <= awake;
+
   always @(negedge clk) begin
-    mode_held     <= sync_fast;
-    mode_low_held <= sync_low;
+    mode_held     <= taken ? sync_fast : pick_fast;
+    mode_low_held <= taken ? sync_low  : pick_low;
   end
+
+  always @(negedge clk or negedge awake)
+    loaded <= awake;
 
   // Release on the falling edge that starts a phi2
   always @(negedge clk or negedge awake)

@@ -33,6 +33,8 @@ module wake_sequencer #(
   logic awake;
   assign awake = enable & bias_ok;
 
+  logic [COUNT_BITS-1:0] count;
+
   // ----------------------------------------------------------------------------
   // Enable synchroniser
   // ----------------------------------------------------------------------------
@@ -49,15 +51,22 @@ module wake_sequencer #(
   // ----------------------------------------------------------------------------
 
   // fast and low are each taken by one flop on the rising edge, which leaves
-  // half a cycle to resolve before the falling edge that acts on them. No other
-  // flop reads the pins, so the held mode and the change detector always see
-  // a pin edge the same way. A change while clk is high waits for the next
-  // rising edge and acts one cycle later.
+  // half a cycle to resolve before the falling edge that acts on them. Once a
+  // rising edge has taken them with the sequencer awake, no other flop reads
+  // the pins, so the held mode and the change detector always see a pin edge
+  // the same way. A change while clk is high waits for the next rising edge
+  // and acts one cycle later.
   logic fast_sync, low_sync;
   always_ff @(posedge clock) begin
     fast_sync <= fast;
     low_sync  <= low;
   end
+
+  // Pin copy valid, from the first rising edge with en and bias_ok high
+  logic taken;
+  always_ff @(posedge clock or negedge awake)
+    if (!awake) taken <= 1'b0;
+    else        taken <= 1'b1;
 
   // Selected mode. low overrides fast, so a toggle of fast in the low mode
   // never reaches the change detector.
@@ -67,24 +76,35 @@ module wake_sequencer #(
   assign sync_fast = fast_sync & ~low_sync;
   assign sync_low  = low_sync;
 
-  // No reset on the mode. Both stages are clocked whatever en is, so the held
-  // mode is known from the first falling edge that follows a rising edge.
+  // No reset on the mode, which is clocked whatever en is. Until the copy is
+  // valid the held mode loads the pins directly, because after a power-up
+  // whose first edge is falling the synchroniser has no value yet. A restart
+  // raised before then changes nothing, as the count is still zero.
   logic mode_held, mode_low_held;
   always_ff @(negedge clock) begin
-    mode_held     <= sync_fast;
-    mode_low_held <= sync_low;
+    mode_held     <= taken ? sync_fast : pick_fast;
+    mode_low_held <= taken ? sync_low  : pick_low;
   end
 
-  // The outputs follow the pins until en is synchronised, so the bias starts
-  // in the right mode before the first clock edge. The select is gated by
-  // enable as well, so the mode is known as soon as en is low. A pin that
-  // moves while clk is high just before the hand-over reaches the held mode
-  // one cycle late, so the old mode returns for that cycle and the change then
-  // restarts the hold.
-  logic selected;
-  assign selected = enable & enable_sync;
-  assign mode     = selected ? mode_held     : pick_fast;
-  assign mode_low = selected ? mode_low_held : pick_low;
+  // Held mode valid, from the first falling edge with en and bias_ok high
+  logic loaded;
+  always_ff @(negedge clock or negedge awake)
+    if (!awake) loaded <= 1'b0;
+    else        loaded <= 1'b1;
+
+  // The outputs follow the pins until the held mode is valid, so the bias
+  // starts in the right mode before the first clock edge. The select is gated
+  // by awake, so it never reads a flop that the reset has not reached. When
+  // bias_ok rises while clk is low the first counted edge comes earlier, and
+  // from that edge on the outputs follow its copy, so the mode cannot move
+  // inside the hold. A pin that moves while clk is high just before the
+  // hand-over can reach the held mode one cycle late, so the old mode returns
+  // for that cycle and the change then restarts the hold.
+  logic handed, counting;
+  assign handed   = awake & loaded;
+  assign counting = awake & (count != '0);
+  assign mode     = handed ? mode_held     : (counting ? sync_fast : pick_fast);
+  assign mode_low = handed ? mode_low_held : (counting ? sync_low  : pick_low);
 
   logic change;
   assign change = enable_sync & ((sync_fast ^ mode_held) | (sync_low ^ mode_low_held));
@@ -103,7 +123,7 @@ module wake_sequencer #(
 
   assign restart_pending = restart_toggle ^ restart_seen;
 
-  logic [COUNT_BITS-1:0] count, hold;
+  logic [COUNT_BITS-1:0] hold;
   // Taken from the held mode, never from the pins
   always_comb
     if (mode_low_held)  hold = COUNT_BITS'(HOLD_LOW);

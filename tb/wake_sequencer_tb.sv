@@ -32,26 +32,47 @@ module sequencer_monitor (
   int  failures = 0;
   int  unknowns = 0;
 
-  // Edge times and a simple model of both synchronisers. The pins are taken
-  // on the rising edge and held from the next falling edge.
-  real        last_rise    = -1.0;
-  real        last_fall    = -1.0;
-  logic       synchronised = 1'b0;
+  // Edge times and a simple model of the synchronisers. The pins are taken on
+  // the rising edge and held from the next falling edge, or held straight from
+  // the pins while no rising edge has taken them since en and bias_ok rose.
+  // The outputs follow the held mode from the first falling edge with en and
+  // bias_ok high, and before that the copy of the first counted edge.
+  real        last_rise     = -1.0;
+  real        last_fall     = -1.0;
+  logic       en_seen       = 1'b0;
+  logic       taken         = 1'b0;
+  logic       counted       = 1'b0;
+  logic       synchronised  = 1'b0;
   logic [1:0] asked_at_rise = 2'b00;
   logic [1:0] held          = 2'b00;
+
+  function automatic bit awake();
+    return en === 1'b1 && bias_ok === 1'b1;
+  endfunction
 
   always @(posedge clk) begin
     last_rise     = $realtime;
     asked_at_rise = asked;
+    if (awake()) begin
+      taken = 1'b1;
+      if (en_seen) counted = 1'b1;
+    end
   end
 
   always @(negedge clk) begin
     last_fall = $realtime;
-    held      = asked_at_rise;
-    if (en === 1'b1) synchronised = 1'b1;
+    held      = taken ? asked_at_rise : asked;
+    if (en === 1'b1) en_seen      = 1'b1;
+    if (awake())     synchronised = 1'b1;
   end
 
-  always @(negedge en) synchronised = 1'b0;
+  always @(negedge en) en_seen = 1'b0;
+
+  always @(negedge en or negedge bias_ok) begin
+    taken        = 1'b0;
+    counted      = 1'b0;
+    synchronised = 1'b0;
+  end
 
   task automatic fail(input string what);
     failures++;
@@ -89,9 +110,12 @@ module sequencer_monitor (
 
     if (mode && mode_low)
       fail("mode and mode_low both high");
-    if (!synchronised && {mode, mode_low} !== asked)
+    if (!synchronised && !counted && {mode, mode_low} !== asked)
       fail($sformatf("mode bits %b%b do not follow the pins (fast=%b low=%b) before synchronisation",
                      mode, mode_low, fast, low));
+    if (!synchronised && counted && {mode, mode_low} !== asked_at_rise)
+      fail($sformatf("mode bits %b%b differ from the pins at the counted rising edge (%b)",
+                     mode, mode_low, asked_at_rise));
     if (synchronised && {mode, mode_low} !== held)
       fail($sformatf("mode bits %b%b differ from the pins at the rising edge before the last falling edge (%b)",
                      mode, mode_low, held));
@@ -282,6 +306,15 @@ module wake_sequencer_tb;
 
   wake_sequencer early_dut (.inputs(early_inputs), .outputs(early_outputs));
   sequencer_monitor early (.inputs(early_inputs), .outputs(early_outputs), .armed(1'b1));
+
+  // Powered up with en high on the inverted clock, so the first edge is
+  // falling, and bias_ok up before that edge; low mode with fast low
+  logic       ramp_bias_ok = 1'bx, ramp_armed = 1'b0;
+  wire  [4:0] ramp_inputs = {~clk, 1'b1, 1'b0, 1'b1, ramp_bias_ok};
+  wire  [5:0] ramp_outputs;
+
+  wake_sequencer ramp_dut (.inputs(ramp_inputs), .outputs(ramp_outputs));
+  sequencer_monitor ramp (.inputs(ramp_inputs), .outputs(ramp_outputs), .armed(ramp_armed));
 
   // ----------------------------------------------------------------------------
   // Helpers
@@ -711,6 +744,45 @@ module wake_sequencer_tb;
     main.expect_no_event("ready rise",  main.ready_rises);
   endtask
 
+  // en is taken while the bias is still starting, bias_ok rises while clk is
+  // low, 2.2 periods after the falling edge before en, and the pins move at
+  // change_at after that edge. The mode follows the pins until the counted
+  // edge at 2.5 periods, and holds that edge's copy until the hand-over at 3.
+  task automatic late_bias_case(input logic [1:0] from, input logic [1:0] to,
+                                input real change_at);
+    real p, t_fall, t_change, t_act, t_ready;
+    int  releases;
+
+    power_down(from);
+    p = period;
+    t_fall = $realtime;
+    #(0.2 * p + OFF_EDGE);
+    main.clear_counts();
+    en = 1'b1;
+    bias_ok <= #(2.0 * p) 1'b1;
+    wait_until(t_fall + change_at);
+    {fast, low} = to;
+    t_change    = $realtime;
+
+    if (t_change < t_fall + 2.5 * p) begin
+      t_ready = t_fall + 3.0 * p + (hold_of(to) - 1) * p;
+      wait_until(t_ready + p / 4.0);
+      main.expect_event("mode change", main.mode_change_at, main.mode_changes, t_change, 1);
+      main.expect_event("preset fall", main.preset_fall_at, main.preset_falls, t_fall + 2.5 * p, 1);
+      main.expect_event("ready rise",  main.ready_rise_at,  main.ready_rises,  t_ready, 1);
+      main.expect_no_event("preset rise", main.preset_rises);
+    end else begin
+      t_act    = acting_fall(t_change, t_fall, p);
+      t_ready  = t_act + p / 2.0 + (hold_of(to) - 1) * p + p / 2.0;
+      releases = (hold_of(from) == 1) ? 2 : 1;
+      wait_until(t_ready + p / 4.0);
+      main.expect_event("mode change", main.mode_change_at, main.mode_changes, t_act, 1);
+      main.expect_event("preset rise", main.preset_rise_at, main.preset_rises, t_act, 1);
+      main.expect_event("ready rise",  main.ready_rise_at,  main.ready_rises,  t_ready, releases);
+    end
+    expect_mode(to, "after a change while the bias started");
+  endtask
+
   // ----------------------------------------------------------------------------
   // Power-up instances
   // ----------------------------------------------------------------------------
@@ -771,6 +843,34 @@ module wake_sequencer_tb;
                        16500.0 + (HOLD_LOW - 1) * PERIOD_FAST, 1);
     if (early.mode !== 1'b0 || early.mode_low !== 1'b1)
       early.fail("not in the low mode with fast and low both high");
+  end
+
+  // en high at power-up, first edge falling, bias_ok up before it. bias_ok
+  // starts unknown and settles low 100 ps in, because Icarus applies an
+  // asynchronous reset on its edge and never on a level held from time zero.
+  // Every output is checked from then on, and ready must wait for the first
+  // rising edge and a whole hold after it.
+  initial begin
+    real t_preset, t_ready;
+
+    #(0.1);
+    ramp_bias_ok = 1'b0;
+    ramp_armed   = 1'b1;
+    #(0.1);
+    ramp.clear_counts();
+    #(200.0);
+    ramp_bias_ok = 1'b1;
+
+    t_preset = 1000.0;
+    t_ready  = t_preset + (HOLD_LOW - 1) * PERIOD_FAST + PERIOD_FAST / 2.0;
+    wait_until(t_ready + 3.0 * PERIOD_FAST);
+    ramp.expect_event("preset fall", ramp.preset_fall_at, ramp.preset_falls, t_preset, 1);
+    ramp.expect_event("ready rise",  ramp.ready_rise_at,  ramp.ready_rises,  t_ready,  1);
+    ramp.expect_no_event("preset rise", ramp.preset_rises);
+    ramp.expect_no_event("ready fall",  ramp.ready_falls);
+    ramp.expect_no_event("mode change", ramp.mode_changes);
+    if (ramp.mode !== 1'b0 || ramp.mode_low !== 1'b1)
+      ramp.fail("not in the low mode after a power-up with en high");
   end
 
   // ----------------------------------------------------------------------------
@@ -873,6 +973,15 @@ module wake_sequencer_tb;
     foreach (settings[s])
       en_pulse_case(settings[s]);
 
+    // Pins moving while the bias starts after en is taken, and between the
+    // first counted edge and the hand-over
+    foreach (settings[s])
+      foreach (settings[t])
+        if (mode_of(settings[s]) != mode_of(settings[t])) begin
+          late_bias_case(settings[s], settings[t], 1.3 * period_of(settings[s]) + OFF_EDGE);
+          late_bias_case(settings[s], settings[t], 2.7 * period_of(settings[s]) + OFF_EDGE);
+        end
+
     power_down(FAST);
 
     $display("enable to first sample, worst over 16 alignments (cycles):");
@@ -889,9 +998,11 @@ module wake_sequencer_tb;
         end
 
     $display("failures = %0d",
-             main.failures + cold.failures + late.failures + off.failures + early.failures);
+             main.failures + cold.failures + late.failures + off.failures + early.failures +
+             ramp.failures);
     $display("reset_unknowns = %0d",
-             main.unknowns + cold.unknowns + late.unknowns + off.unknowns + early.unknowns);
+             main.unknowns + cold.unknowns + late.unknowns + off.unknowns + early.unknowns +
+             ramp.unknowns);
     $finish;
   end
 
