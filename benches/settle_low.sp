@@ -12,7 +12,7 @@ VIN   in_diff    0 pwl(0 0 {4.75*per} 0 {4.75*per+2n} 0.8 {5.75*per} 0.8 {5.75*p
 
 * The figures compare steps to a 0.1 % band (0.2 mV on 0.2 V), so the default reltol of 1e-3
 * leaves step-to-step noise of about 0.5 mV; 1e-4 keeps it well inside the band.
-.option reltol=1e-4
+.option reltol=1e-4 klu
 * The step cap follows the period, 2 ns of 1 us in fast mode and 20 ns of
 * 16 us here; a 5 ns cap moved the figures by less than 0.5 %.
 .tran {step_cap} {8.1*per}

@@ -12,7 +12,7 @@ VIN   in_diff    0 pwl(0 0 {4.75*per} 0 {4.75*per+2n} 0.8 {5.75*per} 0.8 {5.75*p
 
 * The figures compare steps to a 0.1 % band (0.2 mV on 0.2 V), so the default reltol of 1e-3
 * leaves step-to-step noise of about 0.5 mV; 1e-4 keeps it well inside the band.
-.option reltol=1e-4
+.option reltol=1e-4 klu
 .tran 2n {8.1*per}
 .control
 set wr_singlescale

@@ -85,7 +85,10 @@ VT4 t4 0 pwl(0 0 101u   0 101.001u 1)
 * Sequencer on the 10 us ramp, to show whether ready rises before the bias
 * ------------------------------------------------------------------------------
 VCK  ck 0 pulse(0 1 0 1n 1n 499n 1u)
-BCK  clk_seq 0 v = v(ck)*v(s3)
+* The clock stops once the 10 us ramp's case is over, because its edges are
+* breakpoints of the whole run.
+VCW  clock_window 0 pwl(0 1 30u 1 30.001u 0)
+BCK  clk_seq 0 v = v(ck)*v(s3)*v(clock_window)
 XSEQ s3 0 clk_seq s3 f sl ok3 seq_bias_en seq_mode seq_mode_low seq_rst seq_preset seq_ready wake_sequencer
 CSEQ seq_ready 0 10f
 

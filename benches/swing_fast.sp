@@ -1,7 +1,8 @@
 * swing_fast.sp : integration steps out to 1.2 V differential, fast mode
-.param per=1u fastsel=1 lowsel=0 tstep=2n lead=50
+.param per=1u fastsel=1 lowsel=0 tstep=5n lead=25
 * lead: idle cycles before the walk. vcm creeps for tens of microseconds after
-* the wake-up, and the walk and the common modes are read once it has settled.
+* the wake-up, and after 25 cycles it moves by less than 1 mV through the walk
+* (0.77 mV at tt).
 .include whole.spice
 
 * Steps of 0.405 V, so three of them pass the 1.2 V that the output must reach
@@ -26,7 +27,8 @@ VIN   in_diff    0 pwl(0 0 {(4.75+lead)*per} 0 {(4.75+lead)*per+2n} {step_in}
 
 * The figure compares steps to 0.1 % of the step (0.4 mV), so reltol is 1e-4
 * as in the settling decks, which keeps step-to-step noise well inside it.
-.option reltol=1e-4
+.option reltol=1e-4 klu
+* A 5 ns step cap kept the swing error under 0.002 %, as 2 ns did, measured at tt.
 .tran {tstep} {(21.1+lead)*per}
 .control
 set wr_singlescale

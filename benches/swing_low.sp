@@ -1,7 +1,8 @@
 * swing_low.sp : integration steps out to 1.2 V differential, low-power mode
-.param per=16u fastsel=0 lowsel=1 tstep=20n lead=15
+.param per=16u fastsel=0 lowsel=1 tstep=80n lead=8
 * lead: idle cycles before the walk. vcm creeps for tens of microseconds after
-* the wake-up, and the walk and the common modes are read once it has settled.
+* the wake-up, and after 8 cycles it moves by less than 0.1 mV through the walk
+* (0.03 mV at tt).
 .include whole.spice
 
 * Steps of 0.405 V, so three of them pass the 1.2 V that the output must reach
@@ -26,7 +27,9 @@ VIN   in_diff    0 pwl(0 0 {(4.75+lead)*per} 0 {(4.75+lead)*per+2n} {step_in}
 
 * The figure compares steps to 0.1 % of the step (0.4 mV), so reltol is 1e-4
 * as in the settling decks, which keeps step-to-step noise well inside it.
-.option reltol=1e-4
+.option reltol=1e-4 klu
+* The step cap follows the period at 5 ns per microsecond, as in swing_fast. Measured
+* at tt, 80 ns kept the swing error under 0.004 %, as 20 ns did.
 .tran {tstep} {(21.1+lead)*per}
 .control
 set wr_singlescale

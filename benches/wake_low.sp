@@ -11,9 +11,11 @@
 * ------------------------------------------------------------------------------
 * Supply, clocks of both modes, en, fast, low and input
 * ------------------------------------------------------------------------------
-.param step_cap=20n
+.param step_cap=160n
 VSUP  vdd        0 pwl(0 0 2u {vdd})
-VC1   c1         0 pulse(0 1 0 1n 1n 499n 1u)
+* Every edge of a source is a breakpoint of the transient, so the fast-mode
+* clock and input pulse only around the fast-mode stretch.
+VC1   c1         0 pulse(0 1 434u 1n 1n 499n 1u 15)
 VC16  c16        0 pulse(0 1 0 1n 1n 7999n 16u)
 VSEL  csel       0 pwl(0 0 434.25u 0 434.251u 1 448.25u 1 448.251u 0)
 BCLK  clk_drive  0 v = v(vdd)*(v(csel) > 0.5 ? v(c1) : v(c16))
@@ -23,7 +25,7 @@ VFS   fast_state 0 pwl(0 0 434.25u 0 434.251u 1 448.25u 1 448.251u 0 584.25u 0 5
 BFAST fast_drive 0 v = v(vdd)*v(fast_state)
 VLS   low_state  0 pwl(0 1 434.25u 1 434.251u 0 448.25u 0 448.251u 1)
 BLOW  low_drive  0 v = v(vdd)*v(low_state)
-VI1   i1         0 pulse(0.8 -0.8 0.75u 2n 2n 998n 2u)
+VI1   i1         0 pulse(0.8 -0.8 432.75u 2n 2n 998n 2u 8)
 VI16  i16        0 pulse(0.8 -0.8 12u 2n 2n 15998n 32u)
 BIN   in_diff    0 v = v(csel) > 0.5 ? v(i1) : v(i16)
 
@@ -41,8 +43,9 @@ VSE   steady_e   0 pwl(0 0 584.25u 0 584.251u 1)
 
 * The figures compare levels to a 0.1 % band (0.4 mV on the 0.4 V step). The default reltol of
 * 1e-3 leaves errors of about 0.5 mV from cycle to cycle, so it is set to 1e-4. The step cap
-* follows the period, as in settle_low.
-.option reltol=1e-4
+* follows the period at 10 ns per microsecond, as in wake_fast. Measured at tt,
+* 160 ns gave the same wake cycles as 20 ns.
+.option reltol=1e-4 klu
 .tran {step_cap} 688.25u
 .control
 set wr_singlescale

@@ -10,7 +10,9 @@
 * Supply, clocks of both modes, en, fast and input
 * ------------------------------------------------------------------------------
 VSUP  vdd        0 pwl(0 0 2u {vdd})
-VC1   c1         0 pulse(0 1 0 1n 1n 499n 1u)
+* Every edge of a source is a breakpoint of the transient, so the fast-mode
+* clock and input pulse only around the fast-mode stretch.
+VC1   c1         0 pulse(0 1 116u 1n 1n 499n 1u 13)
 VC4   c4         0 pulse(0 1 0 1n 1n 1999n 4u)
 VSEL  csel       0 pwl(0 0 116.25u 0 116.251u 1 128.25u 1 128.251u 0)
 BCLK  clk_drive  0 v = v(vdd)*(v(csel) > 0.5 ? v(c1) : v(c4))
@@ -19,7 +21,7 @@ BEN   en_drive   0 v = v(vdd)*v(en_state)
 VFS   fast_state 0 pwl(0 0 116.25u 0 116.251u 1 128.25u 1 128.251u 0)
 BFAST fast_drive 0 v = v(vdd)*v(fast_state)
 VLOW  low_drive  0 0
-VI1   i1         0 pulse(0.8 -0.8 0.75u 2n 2n 998n 2u)
+VI1   i1         0 pulse(0.8 -0.8 114.75u 2n 2n 998n 2u 7)
 VI4   i4         0 pulse(0.8 -0.8 3u 2n 2n 3998n 8u)
 BIN   in_diff    0 v = v(csel) > 0.5 ? v(i1) : v(i4)
 
@@ -36,8 +38,10 @@ VED   event_d    0 pwl(0 0 128.25u 0 128.251u 1)
 
 * The figures compare levels to a 0.1 % band (0.4 mV on the 0.4 V step). The default reltol of
 * 1e-3 leaves errors of about 0.5 mV from cycle to cycle, so it is set to 1e-4.
-.option reltol=1e-4
-.tran 5n 162.5u
+.option reltol=1e-4 klu
+* The step cap follows the period at 10 ns per microsecond, as in wake_fast. Measured
+* at tt, 40 ns gave the same wake cycles as 5 ns.
+.tran 40n 162.5u
 .control
 set wr_singlescale
 set wr_vecnames
