@@ -92,7 +92,15 @@ BCK  clk_seq 0 v = v(ck)*v(s3)*v(clock_window)
 XSEQ s3 0 clk_seq s3 f sl ok3 seq_bias_en seq_mode seq_mode_low seq_rst seq_preset seq_ready wake_sequencer
 CSEQ seq_ready 0 10f
 
-.tran 10n 106u
+* Gear integration with a truncation tolerance (trtol) of 1, which ngspice takes
+* by itself for a deck with a code model, in place of the configuration's 7
+* (design notes, 2.3), and a 100 ns step cap. The trapezoidal rule rang from step
+* to step on the probe currents after each fast edge, with 1 ns steps as with
+* 10 ns, and the ringing set the start times. With Gear and this tolerance the
+* start times at caps of 10 ns to 100 ns lie within 2.7 % of those at 1 ns
+* (design notes, 2.20).
+.option method=gear trtol=1
+.tran 10n 106u 0 100n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -43,9 +43,10 @@ VB6   bound_6    0 pwl(0 0 65.395u 0 65.396u 1)
 * The figures compare levels to a 0.1 % band (0.4 mV on the 0.4 V step). The default reltol of
 * 1e-3 leaves errors of about 0.5 mV from cycle to cycle, so it is set to 1e-4.
 * A 10 ns step cap gave the same wake cycles as 2 ns, measured at tt. With KLU
-* and a 5 ns cap the run stopped on a time step too small, so it keeps the
-* default solver.
-.option reltol=1e-4
+* and a 5 ns cap the run stopped on a time step too small; with KLU and this
+* 10 ns cap it ran in 19 % less time with the same wake cycles at tt (design
+* notes, 2.19).
+.option reltol=1e-4 klu
 .tran 10n 74.39u
 .control
 set wr_singlescale
