@@ -8,7 +8,9 @@ case, its severity, the fix in the circuit, logic or benches, and the bench,
 row or run that covers it. The second part holds the cases of a second review
 of the plan that held for the plan, with what was simulated to show them.
 The third part takes the findings of the review of the work beyond the
-specification, and two faults found while that work was built.
+specification, and two faults found while that work was built. The fourth
+takes the review of the landed low mode, of CI's cost and of the drawing
+still to come.
 
 The figures of the first table come from the schematic and name their run.
 "Full run" there means ``signoff run signoff/cisora.toml`` on the circuit of
@@ -261,8 +263,10 @@ The third review read the plan's section on the work beyond the
 specification: a low-power mode, the output swing that the loop needs, the
 four schematic blocks drawn and the analog half assembled as one macro. The
 low-power mode and the output swing are built now. The findings that belong to
-drawing the other blocks and to the macro (19, 21, 22, 24 and 26) are open and
-go into that work, and nothing of them has been run yet. "Run C" in this table
+drawing the other blocks and to the macro (19, 21, 22 and 24) are open and
+go into that work, and nothing of them has been run yet. Finding 26 is closed
+by the configurations of the blocks still to be drawn (run E of the fourth
+review). "Run C" in this table
 means ``make signoff`` on commit 83ea49d, which ended SIGNOFF PASS on
 both configurations.
 
@@ -336,10 +340,13 @@ both configurations.
    * - 26
      - The new configurations' locked limits files are not in the lock.
      - medium
-     - Open. No new configuration is added in this work, so nothing is
-       waiting on the lock yet.
-     - The lock check of the landing that adds the first block's
-       configuration.
+     - The locked limits files of cmfb1, cmfb2, the bias generator, the
+       switch network and the macro are copied into signoff/, and each has a
+       configuration of its name that includes it and lists its block with
+       the layout path it will have. Their checks that need the drawing stand
+       in signoff/pending with that reason.
+     - Run E: the lock check passes, and the five configurations end
+       SIGNOFF OPEN with only their not-drawn rows open.
    * - 27
      - ``make sim`` on a fresh clone after ``make setup`` stops at every
        case, because the drawn core's GDS is missing.
@@ -380,14 +387,122 @@ the review's.
      - high
      - Each pin is taken by one flop on the rising edge, and the held mode,
        the change detector and the hold count read only that copy. A change
-       that arrives while clk is high now acts one cycle later. If en is high
-       at power-up and the clock's first edge is falling, the mode bits are
-       unknown in Icarus for that one cycle while ready is low.
+       that arrives while clk is high now acts one cycle later. The mode
+       bits left unknown after a power-up with en high are finding 32.
      - Row seq_bench: the Icarus bench moves the pins 1 ps either side of
        each clock edge and in the same time step as the falling edge, and
        checks at every mode event that ready is low. The previous RTL gave
        584 failures on it. The mode-change cases of wake_fast, wake_slow and
        wake_low each gained one cycle (run C: at most 2.98 cycles).
+
+Findings of the plan's fourth review
+====================================
+
+The fourth review ran the landed low mode from a fresh clone and read its
+waveforms and CPU use (findings 30 to 32), then read the plan's sections on
+CI and on drawing the remaining blocks against the circuit as built (findings
+33 to 37). The findings that change the schematics or CI are answered here,
+before anything more is drawn. Findings 33 and 36 belong to the drawing of the
+bias generator and to the macro, and are open. "Run E" in this table means
+the CI run of commit 4d9fd59 from a fresh clone (``.ci/run``), which
+ended SIGNOFF PASS on signoff/cisora.toml and signoff/ota_core.toml and
+SIGNOFF OPEN on the five configurations of blocks not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 30 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Bench, row or run
+   * - 30
+     - Every low-mode step away from zero stops on a plateau near -0.75 mV
+       and settles in 1500 ns, against 798 ns for the step back; the model's
+       single time constant misses the low mode by 73 %.
+     - medium
+     - Not removed. The cause is the pair of nulling devices: in low mode
+       XMRA and XMRB work in weak inversion, so an output held at +0.4 V
+       leaves Rz at 31.2 kOhm on one side and 67.9 kOhm on the other, and
+       the common-mode loops' recovery current through both Miller
+       capacitors becomes a differential error. Four replica-biased PMOS
+       nulling devices shortened the step at tt (681 ns to 1256 ns) but
+       left pm_low at 38.6 to 55.5 degrees at their worst corners, against
+       55 and the present 64.9, so the circuit is unchanged. The tail is
+       bounded by the common-mode loops' 0.35 us and stays within the
+       settle_low row (design notes, 1.14). A low-mode nulling element
+       independent of o1, such as a switched poly resistor, changes the
+       drawn core, and this work changes no drawn layout.
+     - settle_low at tt, signoff sim of commit 81ba75c: 1500.3 ns leaving
+       zero and 798.4 ns back; the four attempts' runs are in the design
+       notes. Run E: settle_low 1499.7 ns leaving zero and 798.3 ns back at
+       tt, and 1499.7 ns at most over the corners;
+       the model's low and slow errors 73.6 % and 16.3 %. Open against
+       the review's 20 %.
+   * - 31
+     - CI used 286 CPU-minutes, about 143 minutes on a 2-core machine, past
+       the 120 minutes a CI run may take.
+     - high
+     - KLU on the wake, swing, integrate, settle_slow and settle_low decks,
+       step caps in proportion to the clock period where one tt run showed
+       the figures holding, fewer idle cycles in wake_fast and the swing
+       decks, sources that pulse only while a case uses them, and the rows
+       of the longest benches started first (design notes, 2.19). No row,
+       corner, sample, fault or limit was dropped or widened.
+     - Run E: 174.1 CPU-minutes and 25.6 minutes of wall time on
+       8 cores, with the per-bench table in the design notes.
+   * - 32
+     - With en high at power-up and a falling first clock edge, mode and
+       mode_low are unknown until that edge.
+     - low
+     - The held mode loads the pins until a rising edge has taken them with
+       en and bias_ok high, and the outputs follow the pins until the held
+       mode is loaded. Both flags are reset by en and bias_ok, so the select
+       never reads a flop without a value (design notes, 5.3).
+     - Row seq_bench: the Icarus bench powers up with en high and the first
+       edge falling, and moves the pins while the bias starts. The previous
+       RTL gave 33 failures and 12 unknown outputs on it, this RTL none.
+       Row seq_flow, run E.
+   * - 33
+     - A layout fault in the bias generator voids the decks that preset its
+       inner nets.
+     - high
+     - Open. The bias generator is not drawn yet.
+     - The faults check of the landing that draws the bias generator. Not
+       run yet.
+   * - 34
+     - The measured levers alone leave CI above its budget once three more
+       blocks are drawn.
+     - high
+     - Each lever was measured at tt on the wake, swing, integrate and
+       start-up decks before any drawing, and kept only where the figures
+       held (design notes, 2.19).
+     - Run E and the per-bench table in the design notes.
+   * - 35
+     - Route loads between blocks sit in the block files and vanish when a
+       block is drawn.
+     - medium
+     - The loads on ports that run between blocks moved into the levels that
+       join the blocks: vbn, vbp, vbpc, vbnc, vref1, vtri, vrz, vc1 and vc2
+       into the ota level, and vcm, the summing nodes and bias_ok into
+       cisora. The decks that place blocks alone carry the same loads.
+       Each block file keeps only its inner nets' estimates.
+     - Every row met with the loads at their new level, run E.
+   * - 36
+     - The integrator level will move every probe path through it.
+     - low
+     - Open. The integrator level is not built yet.
+     - Every wake row after the macro's work. Not run yet.
+   * - 37
+     - The vcm decoupling as single plates would fail netgen's size match
+       once drawn as units.
+     - low
+     - XCCT is six and XCCB four 2 pF units of 31.6 um square, the unit of
+       XCTR, 12.13 pF and 8.08 pF against 12.07 pF and 8.04 pF before, so
+       the 3 to 2 ratio is kept.
+     - startup at tt after the change, signoff sim: 0.49756 us at most,
+       as before. lvs of the bias generator when it is drawn.
 
 Cases of the second review
 ==========================

@@ -104,7 +104,34 @@ With every bias leg at a sixteenth, power_low read 0.1004 mW at tt (signoff sim 
 
 ### 1.13 Bias start-up slowed by the low-mode units
 
-With the three low-mode units first switched at their drains, as the slow-mode units are, their 240 um2 of gate sat on vbn in every mode. The start-up bench at tt (signoff sim of commit 018194b) then read 0.199 us for the fast-mode en step and 0.498 us for the slow-mode one, against 0.118 us and 0.141 us before the low mode (signoff sim of commit d6b5066). The units are now switched at their gates, which a pull-down holds at ground outside low mode, so outside low mode only their drains load vbn. The same bench then read 0.124 us for the fast-mode en step. The fast 100 ns ramp now reads 0.40 us (0.096 us before). A run with the main vcm string switched from enb and bias_en as before, in place of the new gates that pick the string by mode, read 0.102 us there, so the string's later switching causes it. The slow-mode en step reads 0.343 us (0.141 us before), and that run left it at 0.336 us, so its cause was not found. Every start-up figure stays under 0.5 us against the row's 2 us.
+With the three low-mode units first switched at their drains, as the slow-mode units are, their 240 um2 of gate sat on vbn in every mode. The start-up bench at tt (signoff sim of commit 018194b) then read 0.199 us for the fast-mode en step and 0.498 us for the slow-mode one, against 0.118 us and 0.141 us before the low mode (signoff sim of commit d6b5066). The units are now switched at their gates, which a pull-down holds at ground outside low mode, so outside low mode only their drains load vbn. The same bench then read 0.124 us for the fast-mode en step. The fast 100 ns ramp now reads 0.40 us (0.096 us before). A run with the main vcm string switched from enb and bias_en as before, in place of the new gates that pick the string by mode, read 0.102 us there, so the string's later switching causes it. The slow-mode en step reads 0.343 us (0.141 us before), and that run left it at 0.336 us, so its cause was not found. Every start-up figure stays under 0.5 us against the row's 2 us. These start times were read through the trapezoidal ringing of 2.20: with Gear integration run E reads 0.123 us for the fast en step, 0.150 us for the slow one and 0.293 us for the low-mode 100 ns ramp at tt, and the fast 100 ns ramp 0.102 us.
+
+### 1.14 A slow tail on every low-mode step away from zero
+
+At tt in low mode the steps that take the output from 0 to +0.4 V differential stopped on a plateau of about -0.75 mV from 0.8 us to 1.2 us after the phase started and reached the 0.1 % band only at 1500 ns, while the step back to zero settled in 798 ns (settle_low, signoff sim of commit 81ba75c at tt, extracted core). The node that moves on that time scale is the pair nullp and nulln between each Miller capacitor and its nulling devices. Probes that stiffened vtri (2 pF more), vrz (held by a source), or vcm left the plateau where it was, and 1 pF more on vc1 or vc2 made it later and longer.
+
+In low mode XMRA and XMRB work in weak inversion, so their resistance follows their source, o1, exponentially. The second stage gains only about 14 there, so an output held at +0.4 V puts o1p at 0.988 V and o1n at 1.017 V, and Rz reads 31.2 kOhm on one side and 67.9 kOhm on the other against 45.7 kOhm on both at zero (DC sweep of XMRA and XMQA with the kit's tt models at the operating point's vrz of 1.7069 V). After each step the common-mode loops recover with about 0.35 us, the unity-gain frequencies of 0.47 MHz and 0.65 MHz that cm_low reads. Their current through both Miller capacitors (56 nA to 68 nA at 1 us) meets the unequal Rz and becomes a differential error that the loop follows, up to -0.75 mV at 1.1 us decaying with 0.34 us to 0.36 us. On the way back to zero both Rz are equal, so nothing is converted. A 5 kOhm resistor across each Rz, or vrz at 1.8 V, removed the plateau and left the main step ringing, and a linear 46 kOhm resistor in place of each Rz left 1019 ns to 1103 ns.
+
+Four attempts gave XMQA, the low-mode PMOS beside each XMRA, a gate level from a replica in the bias generator, so that its resistance falls as o1 rises and cancels XMRA's slope. Each was run with signoff sim at tt (settle_low) and at the corners (ac_low), extracted core.
+
+| Attempt | XMQA, replica                                   | settle_low at tt    | Worst pm_low          | Outcome  |
+|---------|-------------------------------------------------|---------------------|-----------------------|----------|
+| 1       | W 8 um L 0.15 um, replica in the vref1 copy leg, sink lowering vrz | 868 ns to 883 ns   | 38.7 deg, ss_cold     | Dropped  |
+| 2       | W 4 um, no sink, clamp on the leg               | 961 ns to 1256 ns   | 38.6 deg, ss_cold     | Dropped  |
+| 3       | own leg at 0.3 uA, sink tracking the replica    | 681 ns to 845 ns    | 55.5 deg, ff_cold     | Dropped, 0.5 degrees of margin |
+| 4       | own leg at 0.4 uA, smaller sink                 | 970 ns to 1200 ns   | 54.4 deg, ff_hot      | Dropped  |
+
+XMQA must be a 0.15 um device for its gate to stay above ground with o1 near 1 V, and at that length its resistance tracks a replica poorly over temperature: at ff_cold it reached 138 kOhm where tt gives 47 kOhm, and at ss_cold the replica starved its leg and moved the reference that sets vrz. A nulling element that holds over the corners needs a resistance that does not depend on o1, such as a poly resistor of about 46 kOhm switched in during low mode. That changes the drawn core, its layout, DRC and LVS, and was not built in this work, which changes no drawn layout. Faster common-mode loops would shorten the tail, but power_low (0.0986 mW against 0.1 mW) leaves no current for them.
+
+The circuit is left as it is. The tail is bounded by the common-mode loops' time constant and the Rz mismatch: at most 0.8 mV at 0.8 us and under the 0.2 mV band by 1.6 us to 2 us, so settle_low reads 1500 ns at tt against the row's 3200 ns, and at most 1499.7 ns over the corners of run E, at tt. The fast and slow modes show the same shape at a smaller size (-0.16 mV at 100 ns in fast mode, -0.19 mV at 400 ns in slow mode), where XMRA is nearer strong inversion. The model's single time constant cannot follow the tail (6.4).
+
+### 1.15 Route loads between blocks inside the block files
+
+Most wire loads in the block files stood for routes between blocks, such as 190 fF on nine ports of the bias generator and the loads on vc1 and vc2 in cmfb1 and cmfb2. A drawn block's extraction holds only its own wiring, so these loads would have vanished one block at a time as the blocks are drawn. They now sit in the level that joins the blocks: vbn, vbp, vbpc, vbnc, vref1, vtri, vrz, vc1 and vc2 in the ota level, and vcm, the summing nodes and bias_ok in cisora. The decks that place blocks without those levels (common_mode, the amplifier schematic bench, model_step and startup) carry the same loads. Each block file keeps only the estimates of its own inner nets, which its drawing will replace.
+
+### 1.16 vcm decoupling as single plates
+
+XCCT and XCCB, the vcm decoupling, were single MIM plates of 77.5 um and 63.2 um square. Drawn as units, their areas would differ from the schematic's by 1.3 % to 2.8 %, past netgen's 1 % size match. They are now six and four 2 pF units of 31.6 um square, the unit of XCTR, giving 12.13 pF and 8.08 pF against 12.07 pF and 8.04 pF, so the 3 to 2 split that keeps vcm on the strings' tap through supply steps is kept. startup at tt read 0.49756 us at most before and after (signoff sim).
 
 ## 2 Benches and simulation
 
@@ -195,6 +222,84 @@ When the amplifier instance moved out of the shared open-loop bench into each de
 
 The whole-circuit decks of the low mode cap their time step at 20 ns, in proportion to the 2 ns of the fast decks, because a low-mode deck simulates 16 times as long. settle_low and power_low were run once at tt with a 5 ns cap and once with 20 ns (signoff sim, extracted core, before the low-mode vcm string of 1.12). The settling figures moved from 789.12 ns and 1503.5 ns to 788.06 ns and 1500.97 ns (0.17 % at most) and power from 0.10038 mW to 0.10037 mW, against the 0.5 % allowed, while the run time fell from 138 s to 64 s. wake_low and switches_low use the same cap.
 
+### 2.19 CI over its budget of 200 CPU-minutes
+
+The fresh-clone CI run of commit 4abcb96 used 286 CPU-minutes, about 143 minutes on a 2-core machine against the 120 minutes a CI run may take. The wake, swing, settling, integrate and start-up decks were each run at tt with signoff sim before and after every lever, and a lever was kept only where every figure that a row reads held. User time on this machine drifted by up to three times over a day, so the levers were compared by ngspice's own count of Newton iterations and its share of solver time, which do not depend on the machine's speed.
+
+| Lever | Decks | Effect at tt |
+|-------|-------|--------------|
+| KLU | wake_fast, wake_slow, wake_low, swing_fast, swing_low, integrate, settle_slow, settle_low | 2 % to 8 % less work, figures unchanged (settle_slow and settle_low within 0.6 ns) |
+| Step cap of 10 ns per microsecond of period | wake_fast, wake_align (10 ns), wake_slow (40 ns), wake_low (160 ns) | same wake cycles and ready falls in every case |
+| Step cap of 5 ns per microsecond | swing_fast, integrate (5 ns), swing_low (80 ns) | swing error 0.0013 % to 0.0010 % (fast), 0.0032 % to 0.0041 % (low), gain error 0.0006 % to 0.0009 % |
+| Fewer idle cycles | swing_fast lead 50 to 25, swing_low lead 15 to 8 | vcm moves by 0.77 mV (fast) and 0.03 mV (low) through the walk, vcm 1.0188 V against 1.0197 V |
+| Shorter slow stretch | wake_fast, 61 us to 53 us | two released slow cycles before the change case, same wake cycles |
+| KLU at the 10 ns cap | wake_align | 19 % less time, same wake cycles, release residuals within 4 uV |
+| Gear at trtol 1 and a 100 ns cap | startup | 144 s against 196 s, start times no longer read from ringing (2.20) |
+| Sources pulsing only while used | wake_slow and wake_low's fast clock and input, startup's sequencer clock after 30 us | same figures, wake_low 130 s against 163 s beside it |
+| Longest benches first | signoff/cisora.toml, low-mode project rows first | signoff starts the runs in the order of the rows |
+
+The last two levers came from reading the decks. Every edge of a pulse source is a breakpoint of the transient whether or not a B-source selects it, so wake_low's 1 MHz clock forced about 1400 breakpoints into a run whose own clock has 86, and a coarser step cap alone saved little there. signoff starts its runs in the order of the rows, the locked file's first, so the low-mode rows, which include the slowest decks, now come first among the project's rows.
+
+The rows of wake_align and startup were measured by ngspice on the decks of run D at tt, with signoff's start-up file, and wake_align's four other corners and startup's ss_cold and ff_hot by signoff sim.
+
+These were tried and dropped. wake_align with KLU and a 5 ns cap stopped on a time step too small at 50.5 us, so it keeps its 10 ns cap. Step caps of 20 ns and 50 ns on startup with the trapezoidal rule kept its worst case of 0.498 us but moved the fast 100 ns ramp and the slow en step by 45 % and 62 %; that ringing is the subject of 2.20. KLU made startup 5 % slower and left settle_fast unchanged. The short transient decks (power, powerdown, switches and class_ab) were not measured and keep the default solver. A start-up deck of the three en steps alone for the model's fit, run to 21 us, read start times of 17.6 us to 20 us, because the probe currents still drift by several percent until the 100 us ramps end, so the model keeps the full deck. Starting swing_fast with en already high from the operating point left vcm 25 mV from its level, because the sequencer still raises bias_en only after time zero. Starting the configurations side by side in `make signoff` was not done, because the six configurations beside signoff/cisora.toml take about 12 seconds together.
+
+Run D, `.ci/run` on a fresh clone of commit deda837 with an empty HOME, before the rows of wake_align and startup above, used 187.5 CPU-minutes and 27.0 minutes of wall time on 8 cores. Run E, `.ci/run` on a fresh clone of commit 4d9fd59 with an empty HOME, used 174.1 CPU-minutes (user and system time of the whole run) and 25.6 minutes of wall time on 8 cores. The table gives the time of each bench's runs over every corner and sample, taken from the run folders' file times. Each ngspice run is one thread, so this is close to its CPU time.
+
+| Bench | Runs | Minutes |
+|-------|------|---------|
+| wake_fast | 15 | 29.8 |
+| wake_align | 5 | 17.0 |
+| settle_fast | 19 | 16.4 |
+| swing_low | 5 | 14.8 |
+| wake_low | 5 | 14.3 |
+| startup | 5 | 13.6 |
+| wake_slow | 5 | 12.1 |
+| swing_fast | 5 | 11.5 |
+| model | 1 | 9.4 |
+| settle_low | 5 | 5.8 |
+| settle_slow | 5 | 5.3 |
+| cm_fast | 15 | 3.3 |
+| integrate | 5 | 3.2 |
+| cm_slow | 5 | 1.9 |
+| cm_low | 5 | 1.8 |
+| class_ab | 3 | 1.6 |
+| seq_flow | 1 | 1.2 |
+| offset | 30 | 1.1 |
+| power_slow | 1 | 0.8 |
+| power_low | 1 | 0.7 |
+| ac_fast | 15 | 0.6 |
+| switches_low | 1 | 0.5 |
+| power_fast | 1 | 0.4 |
+| switches | 1 | 0.4 |
+| op_fast | 15 | 0.4 |
+| noise_slow | 5 | 0.3 |
+| powerdown | 1 | 0.3 |
+| noise_fast | 5 | 0.3 |
+| ac_low | 5 | 0.2 |
+| ac_slow | 5 | 0.2 |
+| op_low | 5 | 0.1 |
+| op_slow | 5 | 0.1 |
+| seq_bench | 1 | 0.0 |
+| the four planted faults' runs (settle_fast, powerdown, ac_low, seq_bench) | 12 | 3.6 |
+| total of the run folders | 218 | 173.0 |
+
+Run E lands 4 CPU-minutes above the 170 that would leave room for drawing the bias generator and both common-mode loops. The table below projects the next step from run E's own figures; the cost of simulating three more extracted blocks in every whole-circuit deck was not measured and is the uncertain part.
+
+| Addition | Projected CPU-minutes | Basis |
+|----------|-----------------------|-------|
+| bias_generator.toml, a start-up deck of the en step and one ramp at five corners | about 2.3 | startup took 13.6 minutes for 12 cases at five corners in run E |
+| cmfb1.toml and cmfb2.toml, cm_fast at five corners each | about 2.2 | cm_fast took 3.3 minutes for 15 runs |
+| DRC, LVS and extraction of the three blocks | under 1 | ota_core's configuration took 11.7 s |
+| Three more extracted blocks in signoff/cisora.toml | 8 to 16, if its whole-circuit decks run 5 % to 10 % longer | an estimate, not a run |
+| Total after the drawing | about 188 to 196 | against the budget of 200 |
+
+### 2.20 Start-up times read from trapezoidal ringing
+
+The start-up row read 0.498 us at tt, from the low-mode en step, and the slow-mode en step and the 100 ns ramps of slow and low mode read 0.40 us, while their probe currents come within 5 % of their level in about 0.15 us. Run D's start-up deck at tt was run again by ngspice with signoff's start-up file, changing only the integration method and the step cap. With the trapezoidal rule the probe currents alternated from one time step to the next after each fast edge, at a 1 ns cap as at 10 ns: at 10 ns the slow-mode en step's PMOS probe read 2.41, 2.66, 2.41 and 2.66 uA at 1.20, 1.25, 1.30 and 1.35 us, around its final 2.53 uA. The trapezoidal rule does not damp such an error, and ngspice restarts its integration only at a breakpoint, here the sequencer clock's edge at 1.5 us. So every case whose event fell at 1.0 us to 1.1 us read the time to that edge: 0.40 us after the 100 ns ramps' ends at 1.1 us and 0.498 us after the en steps at 1.002 us. With Gear the currents approach their level without alternation. At the configuration's truncation tolerance (trtol) of 7 the step cap still set the low-mode 100 ns ramp's start time: 0.294 us at 10 ns, 0.284 us at 20 ns and 0.272 us at 50 ns. With trtol at 1, which ngspice takes by itself for a deck with a code model (2.3), the step control follows the fast edges: caps of 10 ns, 50 ns and 100 ns read that ramp at 0.297, 0.293 and 0.293 us against 0.301 us at 1 ns, and every other case within 0.5 % of its time at 1 ns. The deck now integrates with Gear at trtol 1 and a 100 ns cap, in 144 s at tt against 196 s with the trapezoidal rule at 10 ns. The start times at tt are then 0.123 us for the fast en step, 0.150 us for the slow one and 0.254 us for the low one, and 0.293 us at most, from the low-mode 100 ns ramp, against the row's 2 us. Run E reads 0.315 us at most over the corners, at ss_hot. The slow-mode en step that 1.13 found at 0.343 us, against 0.141 us before the low mode, was read through the same ringing: with Gear it reads 0.149 us.
+
+The other transient decks keep the trapezoidal rule. Their step caps were each set against a smaller cap (2.14, 2.18, 2.19), which would not show ringing that persists at 1 ns. The three settling decks of run D at tt were therefore run again with Gear in the same way: settle_fast read 81.6, 81.5 and 81.4 ns against 82.3, 81.9 and 82.0 ns, settle_slow 220.7, 213.8 and 219.8 ns against 220.9, 214.2 and 220.1 ns, and settle_low 1502.6, 791.0 and 1500.5 ns against 1499.7, 798.3 and 1497.5 ns, all within 0.9 %, so no settling figure rests on such ringing. The wake, swing, power, switches and integrate decks were not rerun with Gear.
+
 ## 3 Layout
 
 ### 3.1 o1p shorted to o1n
@@ -278,6 +383,12 @@ The flow names its clock buffers after the clock net, and in 6_final.spef the bu
 
 With the low mode added, the sequencer first took fast and low at the falling edge twice over: the held mode took the selected mode, and the change detector, which compared the raw pins with the held mode, was taken by the restart and release flops on the same edge. A pin edge inside the setup window of that edge could resolve one way in the held mode and the other way in the detector, so the mode changed with no restart while ready stayed high. The same held for fast before the low mode. Each pin is now taken by one flop on the rising edge, and the held mode, the change detector and the hold count read only that copy. A change that arrives while clk is high acts one cycle later, so the mode-change cases of wake_fast, wake_slow and wake_low grew by one cycle each (2.75, 2.94 and 2.98 cycles in run C). The Icarus bench now moves the pins 1 ps either side of each clock edge and in the same time step as the falling edge, and the previous RTL fails it with 584 failures. The flow on the new RTL met setup with 47.811 ns and hold with 0.161 ns.
 
+### 5.3 Mode pins unknown after a power-up with en high
+
+With en high at power-up and the clock's first edge falling, Icarus showed mode and mode_low unknown until the first falling edge after a rising one. The select of the held mode read the enable synchroniser, which gets a value only from en falling or from a clock edge, and the held mode had loaded the pin copy before any rising edge had taken the pins. In silicon the bias would then start in a random mode for up to a cycle. Gating the select with bias_ok alone was not enough, because the bias can be up before the first falling edge.
+
+Two flags now decide what the outputs show, and both are reset by en or bias_ok low, which is how every power-up starts. The first is set by a rising edge with both high, and until then the held mode loads the pins themselves in place of their copy. The second is set by the falling edge after that, and until then mode and mode_low follow the pins, or the copy of the first counted edge once the count has started, so the mode cannot move inside a hold. While the bias starts the outputs now follow the pins directly, where they used to wait a cycle for the held mode, and the model's sequencer follows the same logic. The Icarus bench gained an instance that powers up with en high on the inverted clock and cases that move the pins while the bias starts. The previous RTL gave 33 failures and 12 unknown outputs there, and this one none. wake_fast at tt read the same 1.52 to 2.75 cycles as before (signoff sim), and the flow met setup with 47.753 ns and hold with 0.162 ns (flow/run.sh on the new RTL).
+
 ## 6 Model
 
 The model's parameters are fitted at the corner by the model bench from four block runs: the open-loop ac benches of both modes, the amplifier closed around the switch network for one 0.8 V step (model_step), the phase generator alone (model_phase) and the start-up bench. The fitted fast-mode model is then compared with the whole circuit's settle_fast deck, run again in the same bench.
@@ -296,4 +407,4 @@ The usual estimate of 100 dB for a second-order one-bit loop at an oversampling 
 
 ### 6.4 The low-mode model misses its settling by 73 %
 
-The model bench fits a time constant from the step's error tail between 1 % and 0.1 % of the step. In low mode that tail holds a slow part: the error falls to about 0.75 mV within 800 ns, stays there until about 1.2 us and only then settles, so the fit reads 375.6 ns where the single pole gives 117.1 ns. The model's single exponential then takes 2.60 us to settle against 1.50 us on the transistors, an error of 73.4 % (model bench of run C at tt). The slow mode's comparison reads 184.3 ns against 220.9 ns (16.6 %). Both are printed beside the fast-mode row and gate nothing. A model with a second, slower time constant would follow the low mode more closely, and was not built.
+The model bench fits a time constant from the step's error tail between 1 % and 0.1 % of the step. In low mode that tail holds a slow part: the error falls to about 0.75 mV within 800 ns, stays there until about 1.2 us and only then settles, so the fit reads 375.6 ns where the single pole gives 117.1 ns. The model's single exponential then takes 2.60 us to settle against 1.50 us on the transistors, an error of 73.4 % (model bench of run C at tt). The slow mode's comparison reads 184.3 ns against 220.9 ns (16.6 %). Both are printed beside the fast-mode row and gate nothing. The slow part is the tail of 1.14, which was not removed. Run E's model bench at tt, after the work on that tail and on CI, reads the same figures: a fitted 375.9 ns, 2603 ns against 1500 ns (73.6 %) in low mode and 184.9 ns against 220.9 ns (16.3 %) in slow mode. A model with a second, slower time constant would follow the low mode more closely, and was not built.
