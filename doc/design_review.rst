@@ -447,9 +447,11 @@ SIGNOFF OPEN on the five configurations of blocks not drawn yet.
      - KLU on the wake, swing, integrate, settle_slow and settle_low decks,
        step caps in proportion to the clock period where one tt run showed
        the figures holding, fewer idle cycles in wake_fast and the swing
-       decks, sources that pulse only while a case uses them, and the rows
-       of the longest benches started first (design notes, 2.19). No row,
-       corner, sample, fault or limit was dropped or widened.
+       decks, sources that pulse only while a case uses them, the rows of
+       the longest benches started first, KLU on wake_align, and Gear at a
+       100 ns cap on the start-up deck, whose trapezoidal ringing had set
+       the start times (design notes, 2.19 and 2.20). No row, corner,
+       sample, fault or limit was dropped or widened.
      - Run E: 174.1 CPU-minutes and 25.6 minutes of wall time on
        8 cores, with the per-bench table in the design notes.
    * - 32
@@ -477,8 +479,11 @@ SIGNOFF OPEN on the five configurations of blocks not drawn yet.
      - high
      - Each lever was measured at tt on the wake, swing, integrate and
        start-up decks before any drawing, and kept only where the figures
-       held (design notes, 2.19).
-     - Run E and the per-bench table in the design notes.
+       held (design notes, 2.19). The design notes project about 188 to
+       196 CPU-minutes after the three blocks are drawn; the cost of their
+       extractions in the whole-circuit decks is an estimate there.
+     - Run E (174.1 CPU-minutes) and the per-bench table in the design
+       notes. The landing that draws the blocks measures the projection.
    * - 35
      - Route loads between blocks sit in the block files and vanish when a
        block is drawn.
@@ -501,8 +506,9 @@ SIGNOFF OPEN on the five configurations of blocks not drawn yet.
      - XCCT is six and XCCB four 2 pF units of 31.6 um square, the unit of
        XCTR, 12.13 pF and 8.08 pF against 12.07 pF and 8.04 pF before, so
        the 3 to 2 ratio is kept.
-     - startup at tt after the change, signoff sim: 0.49756 us at most,
-       as before. lvs of the bias generator when it is drawn.
+     - startup at tt after the change, signoff sim with the trapezoidal
+       rule of that time: 0.49756 us at most, as before. Run E, with Gear:
+       0.293 us at most at tt. lvs of the bias generator when it is drawn.
 
 Cases of the second review
 ==========================
