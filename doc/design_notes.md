@@ -131,7 +131,7 @@ Most wire loads in the block files stood for routes between blocks, such as 190 
 
 ### 1.16 vcm decoupling as single plates
 
-XCCT and XCCB, the vcm decoupling, were single MIM plates of 77.5 um and 63.2 um square. Drawn as units, their areas would differ from the schematic's by 1.3 % to 2.8 %, past netgen's 1 % size match. They are now six and four 2 pF units of 31.6 um square, the unit of XCTR, giving 12.13 pF and 8.08 pF against 12.07 pF and 8.04 pF, so the 3 to 2 split that keeps vcm on the strings' tap through supply steps is kept. startup at tt read 0.49756 us at most before and after (signoff sim).
+XCCT and XCCB, the vcm decoupling, were single MIM plates of 77.5 um and 63.2 um square. Drawn as units, their areas would differ from the schematic's by 1.3 % to 2.8 %, past netgen's 1 % size match. They are now six and four 2 pF units of 31.6 um square, the unit of XCTR, giving 12.13 pF and 8.08 pF against 12.07 pF and 8.04 pF, so the 3 to 2 split that keeps vcm on the strings' tap through supply steps is kept. startup at tt read 0.49756 us at most before and after (signoff sim, with the trapezoidal rule that the deck used then; 2.20).
 
 ## 2 Benches and simulation
 
