@@ -5,7 +5,8 @@
 
 * The core's extraction names no device, so this bench places the core's
 * schematic (ota_schematic.spice) and reads the second stage's drain currents.
-* The stimulus is that of settle_fast.
+* The input steps by 0.8 V four cycles after ready, so the currents at rest
+* are read over the period before.
 
 VSUP  vdd        0 {vdd}
 VCLK  clk_drive  0 pulse(0 {vdd} 0 1n 1n {per/2-1n} {per})

@@ -210,10 +210,26 @@ def first_measured(table):
     raise MeasureError("the input never leaves zero")
 
 
+def released_windows(table):
+    """Every phi2 from the first that ready covers, with ready high to the end of the run."""
+    times, ready = column(table, "time"), column(table, "ready")
+    windows = phases(table)
+    level = logic_level(table)
+    covered = [index for index, (_, stop) in enumerate(windows)
+               if value_at(times, ready, stop - SAMPLE_MARGIN) > level]
+    if not covered:
+        raise MeasureError("ready covers no phi2")
+    chosen = windows[covered[0]:]
+    falls = [when for when in crossings(times, ready, level, False) if when > chosen[0][1] - SAMPLE_MARGIN]
+    if falls:
+        raise MeasureError(f"ready falls at {falls[0] * 1e6:.3f} us, after the first released phase")
+    return chosen
+
+
 def step_cycles(table):
-    """Each phi2 that integrates the 0.8 V step: its start, read time, band and settling time."""
+    """Each released phi2 that integrates the 0.8 V input: its start, read time, band and settling time."""
     times, out = column(table, "time"), column(table, "out_diff")
-    windows = measured_windows(table, first_measured(table))
+    windows = released_windows(table)
     found = []
     for (start, stop), (given, step) in zip(windows, cycle_steps(table, windows)):
         if abs(given) < 0.5:
@@ -223,7 +239,7 @@ def step_cycles(table):
         found.append({"start": start, "end": end, "band": band,
                       "settle": settling_time(times, out, start, end, band)})
     if not found:
-        raise MeasureError("no cycle carries the 0.8 V step")
+        raise MeasureError("no released cycle carries the 0.8 V input")
     return found
 
 
@@ -234,21 +250,30 @@ def settle_times(folder):
 
 
 def settle(folder):
-    for value in settle_times(folder):
-        report("settle_ns", value * 1e9)
+    """Settling of every released step, and the wake figures of the same run."""
+    check_log(folder)
+    table = read_columns(folder / "settle.txt")
+    for cycle in step_cycles(table):
+        report("settle_ns", cycle["settle"] * 1e9)
+    for case in wake_cases(table):
+        report_wake(case)
 
 
 def wake(folder):
     check_log(folder)
     for case in wake_cases(read_columns(folder / "wake.txt")):
-        print(case["name"])
-        report("wake_cycles", case["cycles"])
-        if case["steady"]:
-            report("steady_ready_falls", case["ready_falls"])
-        if case["tail_pct"] is not None:
-            report("release_tail_pct", case["tail_pct"])
-        report("release_residual_mv", case["residual"] * 1e3)
-        report("settle_band_mv", case["band"] * 1e3)
+        report_wake(case)
+
+
+def report_wake(case):
+    print(case["name"])
+    report("wake_cycles", case["cycles"])
+    if case["steady"]:
+        report("steady_ready_falls", case["ready_falls"])
+    if case["tail_pct"] is not None:
+        report("release_tail_pct", case["tail_pct"])
+    report("release_residual_mv", case["residual"] * 1e3)
+    report("settle_band_mv", case["band"] * 1e3)
 
 
 def wake_cases(table):

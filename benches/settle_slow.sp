@@ -1,16 +1,19 @@
-* settle_slow.sp : settling of the 0.8 V input step, slow mode
+* settle_slow.sp : settling of every 0.4 V step after a wake-up, slow mode
 .param per=4u fastsel=0 lowsel=0
 .include whole.spice
 
+* The case of settle_fast: en 20 ns after a falling edge from a long
+* power-down, and a 0.4 V output step between zero and +-0.4 V in every
+* released phase.
 VSUP  vdd        0 {vdd}
 VCLK  clk_drive  0 pulse(0 {vdd} 0 1n 1n {per/2-1n} {per})
 VFAST fast_drive 0 {fastsel*vdd}
 VLOW  low_drive  0 {lowsel*vdd}
-VEN   en_drive   0 pwl(0 0 {0.2*per} 0 {0.2*per+2n} {vdd})
-VIN   in_diff    0 pwl(0 0 {4.75*per} 0 {4.75*per+2n} 0.8 {5.75*per} 0.8 {5.75*per+2n} -0.8
-+                     {6.75*per} -0.8 {6.75*per+2n} 0.8 {7.75*per} 0.8 {7.75*per+2n} 0)
+VEN   en_drive   0 pwl(0 0 {0.5*per+20n} 0 {0.5*per+22n} {vdd})
+VIN   in_diff    0 pulse(-0.8 0.8 {0.75*per} 2n 2n {2*per-2n} {4*per})
+VEV   event_en   0 pwl(0 0 {0.5*per+20n} 0 {0.5*per+21n} 1)
 
-* The figures compare steps to a 0.1 % band (0.2 mV on 0.2 V), so the default reltol of 1e-3
+* The figures compare steps to a 0.1 % band (0.4 mV on 0.4 V), so the default reltol of 1e-3
 * leaves step-to-step noise of about 0.5 mV; 1e-4 keeps it well inside the band.
 .option reltol=1e-4 klu
 .tran 2n {8.1*per}
@@ -22,5 +25,7 @@ let out_diff = v(outp)-v(outn)
 let in_diff  = v(in_diff)
 let clk      = v(clk)
 let ready    = v(ready)
-wrdata settle.txt out_diff in_diff clk ready
+let tail     = i(v.xdut.xota.vtail)
+let event_en = v(event_en)
+wrdata settle.txt out_diff in_diff clk ready tail event_en
 .endc

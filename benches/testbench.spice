@@ -28,7 +28,8 @@ RLOW    low_drive  low  200
 * Input driver around vcm plus vicm, 500 Ohm a side
 * ------------------------------------------------------------------------------
 .param  vicm = 0
-VICM    icm        vcm {vicm}
+EICM    vcm_copy   0 vcm 0 1
+VICM    icm        vcm_copy {vicm}
 EINP    inp_drive  icm in_diff 0  0.5
 EINN    inn_drive  icm in_diff 0 -0.5
 RINP    inp_drive  inp 500

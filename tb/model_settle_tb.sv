@@ -4,8 +4,9 @@
 
 `timescale 1ns / 1ps
 
-// Same stimulus as the settle_fast and settle_slow decks. settle.txt has the
-// columns of their wrdata file, so the settling figure reads either.
+// The 0.8 V input steps of the settle decks, from a settled level four cycles
+// after ready. settle.txt has the first columns of their wrdata file, so the
+// settling figure reads either.
 module model_settle_tb #(
   parameter int  FAST               = 1,
   parameter int  LOW                = 0,       // 1 selects the low mode whatever FAST is

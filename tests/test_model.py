@@ -77,10 +77,7 @@ def closed_form_settle_ns(mode, params):
 
 
 def settle_figures(folder, capsys):
-    capsys.readouterr()
-    figures.settle(Path(folder))
-    lines = capsys.readouterr().out.splitlines()
-    return [float(line.split(" = ")[1]) for line in lines if line.startswith("settle_ns = ")]
+    return [value * 1e9 for value in figures.settle_times(Path(folder))]
 
 
 # ------------------------------------------------------------------------------

@@ -169,3 +169,60 @@ def test_garbled_column_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         figures.wake(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Settling run of a wake-up
+# ------------------------------------------------------------------------------
+
+def write_settle(folder, names, rows):
+    names = ["event_en" if name == "event_a" else name for name in names]
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    (folder / "settle.txt").write_text("\n".join(lines) + "\n")
+
+
+def printed(text, name):
+    return [float(line.split(" = ")[1]) for line in text.splitlines() if line.startswith(f"{name} = ")]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_run_times_every_released_step_and_its_wake_up(tmp_path, capsys, sign):
+    write_settle(tmp_path, *wake_waveform(sign=sign))
+    figures.settle(tmp_path)
+    out = capsys.readouterr().out
+    times = printed(out, "settle_ns")
+    # released phases start at 2.5 us to 10.5 us, each settling with TAU to 0.1 %
+    assert len(times) == 9
+    assert times == pytest.approx([TAU * math.log(1000) * 1e9] * 9, rel=0.02)
+    assert printed(out, "wake_cycles") == pytest.approx([2.48], abs=1e-3)
+
+
+def test_steps_before_ready_are_not_timed(tmp_path):
+    # ready rises at 2.5 us; a phase that ends before it is not a released step
+    names, rows = wake_waveform()
+    table = dict(zip(names, zip(*rows)))
+    starts = [cycle["start"] for cycle in figures.step_cycles(table)]
+    assert len(starts) == 9
+    assert starts[0] == pytest.approx(2.5e-6, abs=5e-9)
+
+
+def test_ready_falling_after_the_release_fails(tmp_path):
+    names, rows = wake_waveform(dip=(5.8e-6, 6.2e-6))
+    with pytest.raises(measure.MeasureError):
+        figures.step_cycles(dict(zip(names, zip(*rows))))
+
+
+def test_ready_never_high_fails(tmp_path):
+    names, rows = wake_waveform()
+    rows = [row[:4] + [0.0] + row[5:] for row in rows]
+    with pytest.raises(measure.MeasureError):
+        figures.step_cycles(dict(zip(names, zip(*rows))))
+
+
+@pytest.mark.parametrize("missing", ["tail", "event_a"])
+def test_settle_run_without_its_wake_columns_fails(tmp_path, missing):
+    names, rows = wake_waveform()
+    keep = [index for index, name in enumerate(names) if name != missing]
+    write_settle(tmp_path, [names[index] for index in keep], [[row[index] for index in keep] for row in rows])
+    with pytest.raises(measure.MeasureError):
+        figures.settle(tmp_path)
