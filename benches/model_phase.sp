@@ -9,6 +9,7 @@ VCLK  clk_drive 0 pulse(0 {vdd} 0 1n 1n {per/2-1n} {per})
 RCLK  clk_drive clk 200
 VEN   en        0 {vdd}
 VRST  rst       0 0
+VRDY  ready     0 {vdd}
 
 * ------------------------------------------------------------------------------
 * Switch network with its analog nodes held where the amplifier keeps them
@@ -20,7 +21,7 @@ VSP   sump vcm  0
 VSN   sumn vcm  0
 VOP   outp vcm  0
 VON   outn vcm  0
-XSC   vdd 0 clk en rst inp inn vcm sump sumn outp outn sc_network
+XSC   vdd 0 clk en rst ready inp inn vcm sump sumn outp outn sc_network
 
 .tran 0.05n {3.2*per}
 .control

@@ -16,14 +16,16 @@ XREF    vbench vdd iref bench_reference
 XBIAS   vdd 0 iref bias_en mode mode_low vbn vbp vbpc vbnc vref1 vtri vrz lowb vcm bias_ok bias_generator
 
 * ------------------------------------------------------------------------------
-* Clock and reset through a source impedance
+* Clock, reset and ready through a source impedance
 * ------------------------------------------------------------------------------
 * The reset is released at a falling edge, as the sequencer releases it, and
 * is low for the first quarter cycle so that its bootstrap capacitors charge.
 VCLK    clk_drive 0 pulse(0 {vdd} 0 1n 1n {per/2-1n} {per})
 VRST    rst_drive 0 pwl(0 0 {0.25*per} 0 {0.25*per+1n} {vdd} {2.5*per} {vdd} {2.5*per+1n} 0)
+VRDY    rdy_drive 0 pwl(0 0 {2.5*per} 0 {2.5*per+1n} {vdd})
 RCLK    clk_drive clk 200
 RRST    rst_drive rst 200
+RRDY    rdy_drive ready 200
 
 * ------------------------------------------------------------------------------
 * Input: 0.8 V sampled once, in the phi1 that starts at 4 periods
@@ -38,7 +40,7 @@ RINN    inn_drive inn 500
 * Amplifier, switch network and loads
 * ------------------------------------------------------------------------------
 XOTA  vdd 0 sumn sump outp outn vbn vbp vbpc vbnc vref1 vtri vrz lowb vcm preset bias_en ota
-XSC   vdd 0 clk bias_en rst inp inn vcm sump sumn outp outn sc_network
+XSC   vdd 0 clk bias_en rst ready inp inn vcm sump sumn outp outn sc_network
 CLP   outp 0 20p
 CLN   outn 0 20p
 CWVCM vcm     0 80f

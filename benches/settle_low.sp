@@ -29,5 +29,6 @@ let clk      = v(clk)
 let ready    = v(ready)
 let tail     = i(v.xdut.xota.vtail)
 let event_en = v(event_en)
-wrdata settle.txt out_diff in_diff clk ready tail event_en
+let vcm      = v(vcm)
+wrdata settle.txt out_diff in_diff clk ready tail event_en vcm
 .endc

@@ -18,7 +18,7 @@ XBIAS vdd vss iref bias_en mode mode_low vbn vbp vbpc vbnc vref1 vtri vrz lowb v
 * Amplifier and switched-capacitor network
 * ------------------------------------------------------------------------------
 XOTA vdd vss sumn sump outp outn vbn vbp vbpc vbnc vref1 vtri vrz lowb vcm preset bias_en ota
-XSC  vdd vss clk en rst inp inn vcm sump sumn outp outn sc_network
+XSC  vdd vss clk en rst ready inp inn vcm sump sumn outp outn sc_network
 
 * ------------------------------------------------------------------------------
 * Wire loads

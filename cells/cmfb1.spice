@@ -24,11 +24,14 @@ XMD2 sense sense vss   vss   sky130_fd_pr__nfet_01v8 w=13.3 l=4    ad=3.86 as=3.
 * ------------------------------------------------------------------------------
 * Preset to the replica level
 * ------------------------------------------------------------------------------
+* The replica is half the diode, so under preset the loop can still raise the
+* sinks past the folding current when the outputs start at ground and the
+* input pair is off.
 XMIP presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XMIN presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
-XMRS rsrc  vbp     vdd  vdd sky130_fd_pr__pfet_01v8 w=40   l=2    ad=11.6 as=11.6 pd=80.58  ps=80.58  $ 20 uA, three times the balanced diode current
+XMRS rsrc  vbp     vdd  vdd sky130_fd_pr__pfet_01v8 w=6.7  l=2    ad=1.94 as=1.94 pd=13.98  ps=13.98  $ 3.35 uA, XMD1's density at balance
 XMRG rep   presetb rsrc vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ replica off outside preset
-XMRD rep   rep     vss  vss sky130_fd_pr__nfet_01v8 w=20   l=4    ad=5.8  as=5.8  pd=40.58  ps=40.58  $ three times XMD1
+XMRD rep   rep     vss  vss sky130_fd_pr__nfet_01v8 w=3.35 l=4    ad=0.97 as=0.97 pd=7.28   ps=7.28   $ half of XMD1; the sinks reach 2.3 times nominal under preset
 XMPS vc1   preset  rep  vss sky130_fd_pr__nfet_01v8 w=10   l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ preset switch near 0.7 V
 
 .ends cmfb1

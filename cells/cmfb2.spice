@@ -26,11 +26,14 @@ XMD  vc2   vc2   vss  vss sky130_fd_pr__nfet_01v8 w=1  l=0.5 ad=0.29 as=0.29 pd=
 * ------------------------------------------------------------------------------
 * Preset to the replica level
 * ------------------------------------------------------------------------------
+* The replica matches the diode, so the preset level is the loop's own and the
+* loop can still turn the pull-downs below the pull-ups when the outputs start
+* at ground.
 XMIP presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58   ps=2.58
 XMIN presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58   ps=1.58
-XMRS rsrc  vbp     vdd  vdd sky130_fd_pr__pfet_01v8 w=60   l=2    ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 30 uA, three times the balanced diode current
+XMRS rsrc  vbp     vdd  vdd sky130_fd_pr__pfet_01v8 w=20   l=2    ad=5.8  as=5.8  pd=40.58  ps=40.58  $ 10 uA, the balanced diode current
 XMRG rep   presetb rsrc vdd sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58   ps=8.58   $ replica off outside preset
-XMRD rep   rep     vss  vss sky130_fd_pr__nfet_01v8 w=3    l=0.5  ad=0.87 as=0.87 pd=6.58   ps=6.58   $ three times XMD
+XMRD rep   rep     vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58   ps=2.58   $ matched to XMD
 XMPS vc2   preset  rep  vss sky130_fd_pr__nfet_01v8 w=10   l=0.15 ad=2.9  as=2.9  pd=20.58  ps=20.58  $ preset switch near 0.8 V
 
 CWSN sense vss 10f

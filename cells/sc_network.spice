@@ -2,7 +2,7 @@
 * sc_network.spice   switches, capacitors and phase generator
 * ==============================================================================
 
-.subckt sc_network vdd vss clk en rst inp inn vcm sump sumn outp outn
+.subckt sc_network vdd vss clk en rst ready inp inn vcm sump sumn outp outn
 
 * ------------------------------------------------------------------------------
 * Phase generator
@@ -10,9 +10,11 @@
 
 * clock gating
 * clk reaches one gate only, and side 2 is derived from its output, so a
-* running clk moves no internal net while en is low.
+* running clk moves no internal net while en is low. Side 2 also waits for
+* ready, so Cs never carries charge between vcm and summing nodes that the
+* bias start and the hold leave far from vcm.
 Xgate1       clk          en           vss vss vdd vdd side1_b        sky130_fd_sc_hd__nand2_1
-Xgate2       side1_b      en           vss vss vdd vdd side2_b        sky130_fd_sc_hd__nand2_1
+Xgate2       side1_b      ready        vss vss vdd vdd side2_b        sky130_fd_sc_hd__nand2_1
 Xgate1_inv   side1_b      vss vss vdd vdd side1                       sky130_fd_sc_hd__inv_1
 Xgate2_inv   side2_b      vss vss vdd vdd side2                       sky130_fd_sc_hd__inv_1
 

@@ -509,6 +509,12 @@ SIGNOFF OPEN on the five configurations of blocks not drawn yet.
      - startup at tt after the change, signoff sim with the trapezoidal
        rule of that time: 0.49756 us at most, as before. Run E, with Gear:
        0.293 us at most at tt. lvs of the bias generator when it is drawn.
+   * - 38
+     - After a long power-down, preset held the outputs at ground and Cs
+       pulled vcm down; a first step missed 200 ns.
+     - high
+     - Smaller loop replicas; phi2 waits for ready (design notes, 1.17).
+     - Settle decks from long power-down, run F.
 
 Cases of the second review
 ==========================
@@ -556,8 +562,8 @@ says what was simulated and what was done.
 
 6. **The permitted input common mode takes the tail's headroom at
    ss_cold.** Row settle_fast_input_cm runs fast settling at ss_cold with the
-   input common mode at vcm - 0.1 V and vcm + 0.1 V, after 12 more cycles of
-   zero input so that charge carried onto Ci has built up. The full run read
+   input common mode at vcm - 0.1 V and vcm + 0.1 V, over 12 more cycles so
+   that charge carried onto Ci has built up. The full run read
    110.7 ns to 120.5 ns against 200 ns at ss_cold, so the input pair and
    tail were left as they are. The row was then extended to ss_hot, where
    signoff sim of the same circuit read 156.7 ns to 167.6 ns. The

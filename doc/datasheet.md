@@ -185,7 +185,7 @@ The model's loop keeps its first integrator inside this range for inputs up to -
 
 Each side of the second stage has a common-source pull-up (XMPA on outp, XMPB on outn) driven from its own o1, and a pull-down of two devices in parallel. The nonlinear mirror (XMMA, XMMB) senses the opposite o1 through a twelfth-size copy of the pull-up. Its input device (XMTA, XMTB) works in triode below a cascode whose gate is vtri, so the mirror current grows with the square of the sensed current ("98-dB Gain Class-AB OTA With 100 pF Load Capacitor in 180-nm Digital CMOS Process", Section II.D). The common-mode sink (XMDA, XMDB) is driven by cmfb2 and carries the rest of the pull-down. When a step drives o1p down and o1n up, XMPA conducts more and the mirror under it turns down, while on outn XMPB turns down and XMMB rises.
 
-The class_ab bench reads these currents through the 0.8 V steps of the fast-mode settling bench (+0.8 V, -0.8 V and +0.8 V, 1 MHz). The core's extraction names no device, so the bench places first_stage and second_stage from their schematics and reads each drain current as a device parameter. Every other block is the same as in the settling bench. The quiescent current is the mean over the clock period before the first step, while the integrator runs with a zero input, and the peak is the largest value inside the three integration phases that carry a step. The curve below shows side p through the first step of each sign (run E, tt, core schematic). The dotted lines are the quiescent currents.
+The class_ab bench reads these currents through 0.8 V input steps (+0.8 V, -0.8 V and +0.8 V, 1 MHz) that start four cycles after ready. The core's extraction names no device, so the bench places first_stage and second_stage from their schematics and reads each drain current as a device parameter. Every other block is the same as in the settling bench. The quiescent current is the mean over the clock period before the first step, while the integrator runs with a zero input, and the peak is the largest value inside the three integration phases that carry a step. The curve below shows side p through the first step of each sign (run E, tt, core schematic). The dotted lines are the quiescent currents.
 
 ![Second-stage currents through the step](class_ab.png)
 

@@ -133,6 +133,16 @@ Most wire loads in the block files stood for routes between blocks, such as 190 
 
 XCCT and XCCB, the vcm decoupling, were single MIM plates of 77.5 um and 63.2 um square. Drawn as units, their areas would differ from the schematic's by 1.3 % to 2.8 %, past netgen's 1 % size match. They are now six and four 2 pF units of 31.6 um square, the unit of XCTR, giving 12.13 pF and 8.08 pF against 12.07 pF and 8.04 pF, so the 3 to 2 split that keeps vcm on the strings' tap through supply steps is kept. startup at tt read 0.49756 us at most before and after (signoff sim, with the trapezoidal rule that the deck used then; 2.20).
 
+### 1.17 First steps after a wake-up from a long power-down
+
+After a power-down long enough for the outputs and vcm to reach ground, the first integration phases after ready settled slowly. The settle decks now start from that state, with en 20 ns after a falling edge and a 0.4 V step in every released phase, and the input driver takes its common mode from a copy of vcm, so its sampling current no longer returns through the vcm pin. On commit cfcf18b, signoff sim at tt with the 10 mismatch samples missed settle_fast_mismatch with 224.7 ns on the first step of sample 2 (63.5 ns to 224.7 ns over the samples). The nominal first steps were slower than the later ones at every corner: 94.5 ns at tt, 160.6 ns against 136.2 ns at ss_hot and 128.3 ns against 64.1 ns at ff_cold. In slow mode the first step took 287.6 ns against 216.1 ns to 238.0 ns at tt.
+
+During the hold, preset tied vc1 and vc2 to their replicas. With the outputs at ground the input pair had no gate drive, and under preset cmfb1 could raise the sinks only to about 36 uA by its sizes, against the 44 uA folding current, so o1 rose to 1.69 V and the pull-ups turned off. cmfb2's replica, three times the diode at three times its current, set vc2 at 0.79 V against about 0.745 V once preset fell, so the pull-downs outran the pull-ups. The outputs stayed at ground until preset fell. Meanwhile the phase generator ran, and every cycle Cs carried charge between vcm and summing nodes at ground, which pulled vcm from 1.04 V to 0.73 V by the time ready rose at tt, so the first phases ran with the input pair's common mode low.
+
+Three changes were made. cmfb1's replica is half its diode at the same density, so under preset the loop can still raise the sinks to 2.3 times nominal. cmfb2's replica matches its diode, so the preset level is the loop's own. Side 2 of the phase generator waits for ready, so Cs meets the summing nodes only in released phases. Each was tried at tt on cfcf18b (signoff sim and a probe of the same deck). With side 2 gated by the reset alone, a first form of the third change, the outputs still sat at ground until preset fell, and vcm read 1.10 V at ready. With cmfb1's replica halved as well, o1 came down to 0.95 V but the outputs stayed at 25 mV, with vc2 at 0.79 V. With cmfb2's replica changed and cmfb1's left, o1 stayed at 1.69 V. With all three the outputs sit at 1.05 V to 1.09 V through the hold with the input pair at its full 39 uA, and the first step at tt settles in 77.2 ns against 78.3 ns to 79.8 ns for the later ones.
+
+vcm now lies above its rest level when ready first rises. The first sampling phase after en meets plates whose charge was left by the power-down, and its kick lifts vcm by about 0.11 V at tt after the start-up string has stopped. The main string then brings vcm back with a time constant of 8 us to 10 us at tt. Only the common mode moves.
+
 ## 2 Benches and simulation
 
 ### 2.1 Loop break by inductor gave a false operating point
