@@ -139,7 +139,9 @@ After a power-down long enough for the outputs and vcm to reach ground, the firs
 
 During the hold, preset tied vc1 and vc2 to their replicas. With the outputs at ground the input pair had no gate drive, and under preset cmfb1 could raise the sinks only to about 36 uA by its sizes, against the 44 uA folding current, so o1 rose to 1.69 V and the pull-ups turned off. cmfb2's replica, three times the diode at three times its current, set vc2 at 0.79 V against about 0.745 V once preset fell, so the pull-downs outran the pull-ups. The outputs stayed at ground until preset fell. Meanwhile the phase generator ran, and every cycle Cs carried charge between vcm and summing nodes at ground, which pulled vcm from 1.04 V to 0.73 V by the time ready rose at tt, so the first phases ran with the input pair's common mode low.
 
-Three changes were made. cmfb1's replica is half its diode at the same density, so under preset the loop can still raise the sinks to 2.3 times nominal. cmfb2's replica matches its diode, so the preset level is the loop's own. Side 2 of the phase generator waits for ready, so Cs meets the summing nodes only in released phases. Each was tried at tt on cfcf18b (signoff sim and a probe of the same deck). With side 2 gated by the reset alone, a first form of the third change, the outputs still sat at ground until preset fell, and vcm read 1.10 V at ready. With cmfb1's replica halved as well, o1 came down to 0.95 V but the outputs stayed at 25 mV, with vc2 at 0.79 V. With cmfb2's replica changed and cmfb1's left, o1 stayed at 1.69 V. With all three the outputs sit at 1.05 V to 1.09 V through the hold with the input pair at its full 39 uA, and the first step at tt settles in 77.2 ns against 78.3 ns to 79.8 ns for the later ones.
+Three changes were made. cmfb1's replica is half its diode at the same density, so under preset the loop can still raise the sinks to 2.3 times nominal. cmfb2's replica matches its diode, so the preset level is the loop's own. Side 2 of the phase generator waits for ready, so Cs meets the summing nodes only in released phases. Each was tried at tt on cfcf18b (signoff sim and a probe of the same deck). With side 2 gated by the reset alone, a first form of the third change, the outputs still sat at ground until preset fell, and vcm read 1.10 V at ready. With cmfb1's replica halved as well, o1 came down to 0.95 V but the outputs stayed at 25 mV, with vc2 at 0.79 V. With cmfb2's replica changed and cmfb1's left, o1 stayed at 1.69 V. With all three the outputs sit at 1.05 V to 1.09 V through the hold with the input pair at its full 39 uA, and the first step at tt settles in 77.3 ns against 78.3 ns to 79.8 ns for the later ones.
+
+In run F the first step after ready lies within 3.3 ns of the slowest later step at every corner in fast mode (77.3 ns against 79.8 ns at tt, 114.0 ns against 115.3 ns at ss_hot, 89.5 ns against 86.2 ns at ff_hot), the mismatch samples read 55.8 ns to 106.9 ns, and slow mode's first step at tt takes 212.4 ns against 220.0 ns at most. At the crossing ff_cold_passives_high (signoff sim of benches/crossings.toml) the steps take 81.8 ns to 85.5 ns, against 89.4 ns to 110.7 ns on cfcf18b with the first step the slowest.
 
 vcm now lies above its rest level when ready first rises. The first sampling phase after en meets plates whose charge was left by the power-down, and its kick lifts vcm by about 0.11 V at tt after the start-up string has stopped. The main string then brings vcm back with a time constant of 8 us to 10 us at tt. Only the common mode moves.
 
@@ -303,6 +305,25 @@ Run E lands 4 CPU-minutes above the 170 that would leave room for drawing the bi
 | DRC, LVS and extraction of the three blocks | under 1 | ota_core's configuration took 11.7 s |
 | Three more extracted blocks in signoff/cisora.toml | 8 to 16, if its whole-circuit decks run 5 % to 10 % longer | an estimate, not a run |
 | Total after the drawing | about 188 to 196 | against the budget of 200 |
+
+Run F, `.ci/run` on a fresh clone of commit 750814d with an empty HOME, used 323.6 CPU-minutes (user 320.5 and sys 3.1) and 45.9 minutes of wall time on 8 cores, past the budget. That commit changes the settling decks' stimulus, the testbench's input driver, the presets of both common-mode loops and the phase generator (1.17), and adds rows that read the settling runs but no run of their own. The table compares run F with run E by bench, from the run folders' file times. Every bench took longer in run F. The start-up bench, whose deck, bias generator and sequencer are those of run E, took 2.4 times as long, so the machine ran slower than in run E, and the changed settling decks lie inside the spread of the unchanged ones. Run F was not repeated on a faster machine, so this work has no CI run inside the budget.
+
+| Bench | Runs | Run E, minutes | Run F, minutes | Run F over run E |
+|-------|------|----------------|----------------|------------------|
+| wake_fast | 15 | 29.8 | 65.6 | 2.20 |
+| startup | 5 | 13.6 | 32.6 | 2.40 |
+| settle_fast | 19 | 16.4 | 30.1 | 1.84 |
+| wake_low | 5 | 14.3 | 28.8 | 2.01 |
+| wake_align | 5 | 17.0 | 25.8 | 1.52 |
+| wake_slow | 5 | 12.1 | 25.3 | 2.09 |
+| swing_low | 5 | 14.8 | 23.6 | 1.59 |
+| swing_fast | 5 | 11.5 | 19.4 | 1.69 |
+| model | 1 | 9.4 | 14.9 | 1.59 |
+| settle_slow | 5 | 5.3 | 10.7 | 2.02 |
+| settle_low | 5 | 5.8 | 10.2 | 1.76 |
+| integrate | 5 | 3.2 | 5.8 | 1.81 |
+| every other bench, and the fault runs | 138 | 19.8 | 29.5 | 1.49 |
+| total of the run folders | 218 | 173.0 | 322.3 | 1.86 |
 
 ### 2.20 Start-up times read from trapezoidal ringing
 
