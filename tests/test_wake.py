@@ -64,9 +64,16 @@ def wake_waveform(errors=(), gain=0.5, offset=0.0, sign=1, wander=2e-3, mark=("e
     return ["time", "out_diff", "in_diff", "clk", "ready", "tail", mark[0]], rows
 
 
-def write_wake(folder, names, rows):
+def write_wake(folder, names, rows, file="wake.txt"):
     lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    (folder / "wake.txt").write_text("\n".join(lines) + "\n")
+    (folder / file).write_text("\n".join(lines) + "\n")
+
+
+def without(missing, **options):
+    """A wake waveform's names and rows with one column left out."""
+    names, rows = wake_waveform(**options)
+    keep = [index for index, name in enumerate(names) if name != missing]
+    return [names[index] for index in keep], [[row[index] for index in keep] for row in rows]
 
 
 def wake_case(tmp_path, **options):
@@ -147,9 +154,7 @@ def test_steady_falls_printed(tmp_path, capsys):
 
 @pytest.mark.parametrize("missing", ["out_diff", "in_diff", "clk", "ready", "tail", "event_a"])
 def test_missing_column_fails(tmp_path, missing):
-    names, rows = wake_waveform()
-    keep = [index for index, name in enumerate(names) if name != missing]
-    write_wake(tmp_path, [names[index] for index in keep], [[row[index] for index in keep] for row in rows])
+    write_wake(tmp_path, *without(missing))
     with pytest.raises(measure.MeasureError):
         figures.wake(tmp_path)
 
@@ -177,8 +182,7 @@ def test_missing_file_fails(tmp_path):
 
 def write_settle(folder, names, rows):
     names = ["event_en" if name == "event_a" else name for name in names]
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    (folder / "settle.txt").write_text("\n".join(lines) + "\n")
+    write_wake(folder, names, rows, "settle.txt")
 
 
 def printed(text, name):
@@ -221,8 +225,6 @@ def test_ready_never_high_fails(tmp_path):
 
 @pytest.mark.parametrize("missing", ["tail", "event_a"])
 def test_settle_run_without_its_wake_columns_fails(tmp_path, missing):
-    names, rows = wake_waveform()
-    keep = [index for index, name in enumerate(names) if name != missing]
-    write_settle(tmp_path, [names[index] for index in keep], [[row[index] for index in keep] for row in rows])
+    write_settle(tmp_path, *without(missing))
     with pytest.raises(measure.MeasureError):
         figures.settle(tmp_path)
