@@ -149,7 +149,7 @@ The shift from schematic to extracted core was read on the circuit of commit e09
 
 ### 2.2 Crossings
 
-Each block's shortest bench was run once at three crossings of the ranges by `make crossings`, outside CI: ss at 1.62 V and -40 C with low passives, ff at 1.98 V and -40 C with high passives, and ff at 85 C and 1.62 V. The run of `signoff run benches/crossings.toml` on commit c42d7a1, which added the low mode's open-loop, operating-point, common-mode and settling benches, ended SIGNOFF PASS. The closest figures were pm_fast at 57.7 degrees and pm_low at 58.9 degrees, both at ss with low passives. The figures are in the design notes, section 4.
+Each block's shortest bench was run once at three crossings of the ranges by `make crossings`, outside CI: ss at 1.62 V and -40 C with low passives, ff at 1.98 V and -40 C with high passives, and ff at 85 C and 1.62 V. The run of `signoff run benches/crossings.toml` on commit c42d7a1, which added the low mode's open-loop, operating-point, common-mode and settling benches, ended SIGNOFF PASS. `make crossings` on commit f2d95c6, with the settling decks' wake-up from a long power-down, ended SIGNOFF PASS again, with settle_fast at 85.5 ns at most (ff with high passives). The closest figures of both runs were pm_fast at 57.7 degrees and pm_low at 58.9 degrees, both at ss with low passives. The figures of the first run are in the design notes, section 4.
 
 ### 2.3 Planted faults
 

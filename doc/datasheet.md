@@ -339,7 +339,7 @@ The extraction moves the figures at tt and at the worst corner as the table show
 | gain_fast   | 109.6 dB      | 108.5 dB      | 106.7 dB, ff_hot  | 105.6 dB, ff_hot  |
 | pm_fast     | 70.2 deg      | 67.5 deg      | 65.2 deg, ff_cold | 61.5 deg, ff_hot  |
 
-Each block's shortest bench was also run once at three crossings of the ranges (`make crossings` on commit c42d7a1, with the low mode's benches), and every row held. The closest figures were the phase margins at ss with low passives, 57.7 degrees in fast mode and 58.9 degrees in low mode (design notes, 4).
+Each block's shortest bench was also run once at three crossings of the ranges (`make crossings` on commit c42d7a1, with the low mode's benches, and again on commit f2d95c6, with the settling decks' wake-up from a long power-down), and every row held. The closest figures were the phase margins at ss with low passives, 57.7 degrees in fast mode and 58.9 degrees in low mode (design notes, 4).
 
 ## 13 Open items
 
