@@ -28,6 +28,8 @@ RLOW    low_drive  low  200
 * Input driver around vcm plus vicm, 500 Ohm a side
 * ------------------------------------------------------------------------------
 .param  vicm = 0
+* The driver follows a copy of vcm, so its current returns to ground and not
+* through the vcm pin, as from a front end that draws nothing from vcm.
 EICM    vcm_copy   0 vcm 0 1
 VICM    icm        vcm_copy {vicm}
 EINP    inp_drive  icm in_diff 0  0.5

@@ -76,7 +76,7 @@ def closed_form_settle_ns(mode, params):
     return t0 + tau * math.log(target / band)
 
 
-def settle_figures(folder, capsys):
+def settle_figures(folder):
     return [value * 1e9 for value in figures.settle_times(Path(folder))]
 
 
@@ -93,10 +93,10 @@ def settle_figures(folder, capsys):
     ("fast", {"tau_ns": 24.0, "t0_ns": 9.0}),
     ("low", {"tau_ns": 80.0, "slew": 0.5, "t0_ns": 12.0}),
 ])
-def test_settling_time(tmp_path, capsys, mode, values):
+def test_settling_time(tmp_path, mode, values):
     params = with_mode(mode, **values)
     model_sim.run_settle(params, mode, tmp_path)
-    found = settle_figures(tmp_path, capsys)
+    found = settle_figures(tmp_path)
     assert len(found) == 3
     for value in found:
         assert value == pytest.approx(closed_form_settle_ns(mode, params), abs=0.2)
