@@ -65,9 +65,9 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C)
 | Row                          | Limit            | tt              | Worst, corner                    | Met  |
 |------------------------------|------------------|-----------------|----------------------------------|------|
 | function_tt, function (gain error of the whole integrator) | at most 1 % | 0.00071 % | 0.0015 %, ff_hot | yes |
-| settle_fast (0.1 %, every step from ready after a long power-down) | at most 200 ns | 79.8 ns | 115.3 ns, ss_hot | yes |
-| settle_fast_mismatch         | at most 200 ns   | 55.8 to 106.9 ns | 106.9 ns, tt sample 8           | yes  |
-| settle_slow (0.1 %, as settle_fast) | at most 800 ns | 220.0 ns     | 360.4 ns, ff_hot                 | yes  |
+| settle_fast (0.1 %, every step from ready after a long power-down, output between 0 and +-0.4 V) | at most 200 ns | 79.8 ns | 115.3 ns, ss_hot | yes |
+| settle_fast_mismatch (output between 0 and +-0.4 V) | at most 200 ns | 55.8 to 106.9 ns | 106.9 ns, tt sample 8           | yes  |
+| settle_slow (0.1 %, as settle_fast, output between 0 and +-0.4 V) | at most 800 ns | 220.0 ns     | 360.4 ns, ff_hot                 | yes  |
 | gain_fast                    | at least 80 dB   | 108.5 dB        | 105.6 dB, ff_hot                 | yes  |
 | gain_fast_mismatch           | at least 80 dB   | 108.0 to 108.9 dB | 108.0 dB, tt sample 1          | yes  |
 | gain_slow                    | at least 80 dB   | 101.6 dB        | 99.0 dB, ff_hot                  | yes  |
@@ -99,7 +99,7 @@ The project adds rows of its own, which come from the design reviews and are hel
 
 | Row                          | Limit            | tt              | Worst, corner                    | Met  |
 |------------------------------|------------------|-----------------|----------------------------------|------|
-| settle_low (0.1 %, as settle_fast) | at most 3200 ns | 776.8 to 1497.9 ns | 1497.9 ns, tt             | yes  |
+| settle_low (0.1 %, as settle_fast, output between 0 and +-0.4 V) | at most 3200 ns | 776.8 to 1497.9 ns | 1497.9 ns, tt             | yes  |
 | gain_low                     | at least 80 dB   | 92.3 dB         | 89.2 dB, ff_cold                 | yes  |
 | pm_low                       | at least 55 deg  | 73.6 deg        | 64.9 deg, ff_cold                | yes  |
 | cm1_pm_low, cm2_pm_low       | at least 45 deg  | 89.5, 100.3 deg | 83.3, 95.2 deg, ss_cold          | yes  |
@@ -117,7 +117,7 @@ The project adds rows of its own, which come from the design reviews and are hel
 | mirror_share_low (core schematic) | at most 20 % | 14.6 %         | 16.6 %, ff_cold                  | yes  |
 | mirror_share_fast_mismatch (core schematic) | at most 20 % | 10.7 % to 16.2 % | 16.2 %, tt sample 7 | yes |
 | cm_step_fast_mismatch        | at most 25 %     | 7.4 % to 8.4 %  | 8.4 %, tt sample 2               | yes  |
-| settle_fast_input_cm (input common mode vcm -0.1 V and +0.1 V, ss_cold and ss_hot) | at most 200 ns | | 118.5 ns, ss_hot, vcm + 0.1 V | yes |
+| settle_fast_input_cm (input common mode vcm -0.1 V and +0.1 V, ss_cold and ss_hot, output between 0 and +-0.4 V) | at most 200 ns | | 118.5 ns, ss_hot, vcm + 0.1 V | yes |
 | wake_fast_alignment (en at eight points of a clock period) | at most 4 cycles | 1.61 to 2.48 cycles | 2.48 cycles, every corner | yes |
 | wake_fast_from_off, wake_slow_from_off, wake_low_from_off (en just after a falling edge after a long power-down, from the settling decks' runs) | at most 4 cycles | 2.48, 2.50, 2.50 cycles | the same at every corner | yes |
 | wake_fast_from_off_mismatch  | at most 4 cycles | 2.48 cycles     | 2.48 cycles, every sample        | yes  |

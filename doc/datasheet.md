@@ -16,7 +16,7 @@ The three modes scale the clock and every current of the amplifier, both common-
 
 The main features are listed below.
 
-- Settling to 0.1 % of a 0.4 V output step in at most 115.3 ns at 1 MHz, 360.4 ns at 250 kHz and 1.5 us at 62.5 kHz, at every corner, with 20 pF per side, from the first integration phase after a wake-up.
+- Settling to 0.1 % of a 0.4 V output step between zero and +-0.4 V in at most 115.3 ns at 1 MHz, 360.4 ns at 250 kHz and 1.5 us at 62.5 kHz, at every corner, with 20 pF per side, from the first integration phase after a wake-up.
 - Open-loop gain of at least 89 dB and phase margin of at least 61 degrees in every mode at every corner.
 - First settled sample at most 2.50 clock cycles after en rises in any mode, at any alignment of en to the clock, after a power-down of 1 us or one that has left the outputs at ground, and at most 2.98 cycles after a change of mode.
 - Every integration step out to plus and minus 1.2 V differential within 0.01 % of the small-signal step, in fast and low mode.
@@ -96,11 +96,11 @@ The table gives each figure at tt and the worst figure with its corner.
 | Parameter | Condition | Limit | Typical (tt) | Worst, corner | Source |
 |-----------|-----------|-------|--------------|---------------|--------|
 | Gain error of the integrator | inputs of 0.8 V, 0.1 V and 10 mV | at most 1 % | 0.00071 % | 0.0015 %, ff_hot | extracted core |
-| Settling to 0.1 %, fast | every 0.4 V step from ready after a long power-down, 1 MHz | at most 200 ns | 79.8 ns | 115.3 ns, ss_hot | extracted core |
-| Settling to 0.1 %, fast, mismatch | 10 samples | at most 200 ns | 55.8 to 106.9 ns | 106.9 ns, sample 8 | extracted core |
-| Settling to 0.1 %, fast, input common mode (project) | vcm -0.1 V and +0.1 V, ss_cold and ss_hot | at most 200 ns | | 118.5 ns, ss_hot, vcm +0.1 V | extracted core |
-| Settling to 0.1 %, slow | every 0.4 V step from ready after a long power-down, 250 kHz | at most 800 ns | 220.0 ns | 360.4 ns, ff_hot | extracted core |
-| Settling to 0.1 %, low (project) | every 0.4 V step from ready after a long power-down, 62.5 kHz | at most 3200 ns | 1497.9 ns | 1497.9 ns, tt | extracted core |
+| Settling to 0.1 %, fast | every 0.4 V step from ready after a long power-down, 1 MHz, output between 0 and +-0.4 V | at most 200 ns | 79.8 ns | 115.3 ns, ss_hot | extracted core |
+| Settling to 0.1 %, fast, mismatch | 10 samples, output between 0 and +-0.4 V | at most 200 ns | 55.8 to 106.9 ns | 106.9 ns, sample 8 | extracted core |
+| Settling to 0.1 %, fast, input common mode (project) | vcm -0.1 V and +0.1 V, ss_cold and ss_hot, output between 0 and +-0.4 V | at most 200 ns | | 118.5 ns, ss_hot, vcm +0.1 V | extracted core |
+| Settling to 0.1 %, slow | every 0.4 V step from ready after a long power-down, 250 kHz, output between 0 and +-0.4 V | at most 800 ns | 220.0 ns | 360.4 ns, ff_hot | extracted core |
+| Settling to 0.1 %, low (project) | every 0.4 V step from ready after a long power-down, 62.5 kHz, output between 0 and +-0.4 V | at most 3200 ns | 1497.9 ns | 1497.9 ns, tt | extracted core |
 | Step error out to +-1.2 V, fast (project) | against the small-signal step | at most 0.1 % | 0.0011 % | 0.0042 %, ss_hot | extracted core |
 | Step error out to +-1.2 V, low (project) | against the small-signal step | at most 0.1 % | 0.0039 % | 0.0091 %, ff_hot | extracted core |
 | Open-loop DC gain, fast | 20 pF per side | at least 80 dB | 108.5 dB | 105.6 dB, ff_hot | extracted core |
@@ -157,7 +157,7 @@ The source column names how the amplifier core was simulated. The start-up row r
 
 ## 5 Settling
 
-The settling decks wake the integrator from a power-down that has left the outputs and vcm at ground, with en 20 ns after a falling edge of clk. The 0.8 V differential input changes in every clk-low phase, so the samples run +0.8, -0.8, -0.8 and +0.8 V, and every integration phase from the first one after ready is a 0.4 V output step between zero and plus or minus 0.4 V, because Cs/Ci is 0.5. Settling time is counted from clk's falling edge, the start of the integration phase, so it includes the non-overlap of the phase generator (about 5 ns). The output is read 10 ns before the rising edge that ends the phase, and the settling time is the last time the output leaves a band of 0.1 % of its step (0.4 mV) about that level. The curves below are the slowest of the six released steps in each run. Every curve in this datasheet was drawn by `make plots PLOT_RUNS=build/signoff/cisora/spec` from the tt folders of run F (extracted core, the core's schematic for section 6 and the model for the spectrum).
+The settling decks wake the integrator from a power-down that has left the outputs and vcm at ground, with en 20 ns after a falling edge of clk. The 0.8 V differential input changes in every clk-low phase, so the samples run +0.8, -0.8, -0.8 and +0.8 V, and every integration phase from the first one after ready is a 0.4 V output step between zero and plus or minus 0.4 V, because Cs/Ci is 0.5. Settling time is counted from clk's falling edge, the start of the integration phase, so it includes the non-overlap of the phase generator (about 5 ns). The output is read 10 ns before the rising edge that ends the phase, and the settling time is the last time the output leaves a band of 0.1 % of its step (0.4 mV) about that level. Steps that neither start nor end at zero output settle more slowly than these figures, and the figures do not cover them. The curves below are the slowest of the six released steps in each run. Every curve in this datasheet was drawn by `make plots PLOT_RUNS=build/signoff/cisora/spec` from the tt folders of run F (extracted core, the core's schematic for section 6 and the model for the spectrum).
 
 ![Settling, fast mode](settle_fast.png)
 
