@@ -244,7 +244,7 @@ def step_cycles(table):
 
 
 def settle_times(folder):
-    """Settling time of every cycle that carries the 0.8 V step, in s."""
+    """Settling time of every released cycle that integrates the 0.8 V input, in s."""
     check_log(folder)
     return [cycle["settle"] for cycle in step_cycles(read_columns(folder / "settle.txt"))]
 

@@ -4,9 +4,11 @@
 
 `timescale 1ns / 1ps
 
-// The 0.8 V input steps of the settle decks, from a settled level four cycles
-// after ready. settle.txt has the first columns of their wrdata file, so the
-// settling figure reads either.
+// Input steps of +0.8, -0.8 and +0.8 V from a settled level, from 4.75 cycles
+// with en at 0.2 cycles, so each output step is 0.4 V between zero and +0.4 V
+// as in the settle decks; unlike those decks, this run does not start from a
+// long power-down. settle.txt has the first columns of their wrdata file, so
+// the settling figure reads either.
 module model_settle_tb #(
   parameter int  FAST               = 1,
   parameter int  LOW                = 0,       // 1 selects the low mode whatever FAST is
